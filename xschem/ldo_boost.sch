@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 3280 200 0 0 {name=l45 lab=A}
 C {devices/lab_pin.sym} 3320 170 0 1 {name=l46 lab=A}
 C {devices/lab_pin.sym} 3320 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 3320 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MON l=0.45u w=10u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MON l=0.45u w=7.2u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=A}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l50 lab=DRV}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l51 lab=VSS}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2640 400 0 0 {name=l65 lab=B}
 C {devices/lab_pin.sym} 2680 430 0 1 {name=l66 lab=B}
 C {devices/lab_pin.sym} 2680 370 0 1 {name=l67 lab=VIN}
 C {devices/lab_pin.sym} 2680 400 0 1 {name=l68 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MOP l=0.45u w=14u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MOP l=0.45u w=10.4u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3280 400 0 0 {name=l69 lab=B}
 C {devices/lab_pin.sym} 3320 430 0 1 {name=l70 lab=DRV}
 C {devices/lab_pin.sym} 3320 370 0 1 {name=l71 lab=VIN}
@@ -115,10 +115,10 @@ T {diode, wide to keep VSG low at 2 uA} 1320 250 0 0 0.2 0.2 {}
 T {same as MDP, gain 1} 1960 250 0 0 0.2 0.2 {}
 T {unit, dead band Iu, about 2 x I0} 2600 250 0 0 0.2 0.2 {}
 T {small diode, low gate charge on A} 3240 250 0 0 0.2 0.2 {}
-T {25 fingers of MNA, sink gain 25, a larger gain rings} 40 450 0 0 0.2 0.2 {}
+T {18 fingers of MNA, sink gain 18, more rings at ff -40 C} 40 450 0 0 0.2 0.2 {}
 T {diode, wide to keep VGS low at 2 uA} 680 450 0 0 0.2 0.2 {}
 T {same as MDN, gain 1} 1320 450 0 0 0.2 0.2 {}
 T {unit, dead band Iu, about 2 x I0} 1960 450 0 0 0.2 0.2 {}
 T {small diode, low gate charge on B} 2600 450 0 0 0.2 0.2 {}
-T {35 fingers of MPB, source gain 35, weaker PMOS CG} 3240 450 0 0 0.2 0.2 {}
+T {26 fingers of MPB, source gain 26, weaker PMOS CG} 3240 450 0 0 0.2 0.2 {}
 T {4 pF coupling, lower plate on X} 140 790 0 0 0.2 0.2 {}
