@@ -6,7 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test check signoff clean
+.PHONY: all netlist test blocks clean
+BLOCK_BENCHES := bias boost pass divider
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -19,6 +20,21 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/netlist) $*.sch > $(abspath build/netlist/$*.xschem.log) 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# own tests, then every sign-off configuration; the open items are printed first
+test: netlist
+	tclsh tests/run.tcl
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# block benches at the three corners, and the mismatch coefficients over 30 samples
+blocks: netlist
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in typ slow fast; do \
+	  signoff sim signoff/mekvo.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner | grep "^$$bench" || exit 1; \
+	done; done
+	@signoff sim signoff/mekvo.toml mismatch --corner typ --samples 30 --out build/blocks/mismatch | grep "^mismatch"
 
 clean:
 	rm -rf build

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second review of the plan added the start-up overshoot case (row 12). Each
+fault below held for the plan as it then stood; the fix is what the design does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Outer compensation fed back through the mirror diode at 100 nA puts a buffer pole near
+       73 kHz; the return ratio reaches -180 degrees near 75 kHz with a magnitude of about 70,
+       so the loop oscillates at typical, 10 uA.
+     - fatal
+     - No path returns from VOUT into stage 1. The error amplifier is a symmetric OTA with the
+       only compensation capacitor (Cm) across the pass device on the GATE side.
+     - ``loop`` bench, ``pm`` at 10 uA, 1 mA and 5 mA at every corner; ``step``
+   * - 2
+     - A Tian probe at the pass gate leaves the divider, amplifier, driver, Cm and VOUT loop
+       closed, so T has right-half-plane poles and the margin is no stability test.
+     - serious
+     - The gate net is split into DRV (driver and boost) and GATE (pass device and Cm);
+       ``src/ldo_open.spice`` keeps them apart and the bench probes between them. The
+       measurement refuses a margin unless the phase of T starts within 20 degrees of 0 and
+       falls.
+     - ``loop`` bench with ``bench/loop_margin.tcl``; ``tests/loop_margin.test.tcl``
+   * - 3
+     - With a current-sink load PSRR is about 1 + T; one integrator crossing at 30 kHz gives
+       29.5 dB at 1 kHz at typical and 25.5 dB at slow, against 45 dB.
+     - fatal
+     - The lag-lead way was tried first and measured 28.7 dB of T at 1 kHz and 1 mA at
+       typical, with 26 degrees at fast and 10 uA. The crossover now rises with load: a
+       1/525 copy of the pass device adds its current to the tail.
+     - ``psrr_1k`` at every corner; ``loop`` prints ``t1k_db``
+   * - 4
+     - At rest the boost adds A_I Cb of Miller capacitance, pulling the inner pole to 12 to
+       19 kHz; at fast and 105 C the margin falls to 16 to 47 degrees.
+     - fatal
+     - The boost's outputs sit behind a dead band of one bias unit, so its small-signal gain
+       at rest is near zero (0.00005 pF of charge gain for a 5 mV step against 35 pF at
+       100 mV).
+     - ``pm`` at every corner with the boost in; ``boost`` block bench ``qgain_small_pf``
+   * - 5
+     - The boost was sized for 10 mV/ns, but within the limit VOUT moves under 1 mV/ns, so it
+       gives only 7 to 15 uA; by charge the fast corner deviates 150 to 240 mV.
+     - serious
+     - Sized by charge: 35 pF of charge gain at 100 mV in 100 ns at typical. The undershoot
+       still misses its row (169 mV at typical) and is listed as open.
+     - ``step_up``, ``step_down`` at every corner
+   * - 6
+     - A boost current held for microseconds is integrated on the gate and drives VOUT past
+       its target the other way; the step rows would not see the rebound.
+     - serious
+     - The boost output follows the coupled current and decays in 445 ns at typical; the
+       step bench prints the rebound after each edge.
+     - ``step_rebound_up``, ``step_rebound_down`` (own rows, 150 mV)
+   * - 7
+     - Boost idle sink and source at the gate (about 0.45 uA each) exceed the driver's
+       current; mirror mismatch moves GATE to a rail in some samples.
+     - serious
+     - The dead band holds both boost outputs off at rest; the net idle current into DRV is
+       0.004 nA at typical.
+     - ``static_err`` mismatch run; ``boost`` block bench ``idle_na``
+   * - 8
+     - The static budget summed to 24.4 mV against 25 mV while 30 samples scatter the 3 sigma
+       estimate by 13 %; a 0.5 um rhigh divider alone gives 17 mV.
+     - serious
+     - Mirrors in moderate to strong inversion with 36 to 50 um2 a device; divider of 3 um
+       wide units, 1920 um2 a half; coefficients measured by the ``mismatch`` block bench.
+     - ``static_err`` at every corner; ``mismatch`` block bench
+   * - 9
+     - With the bias stuck at zero, iq reads the divider alone and passes, step and dropout
+       pass with the pass device fully on, and an upward loss of regulation at dropout passes.
+     - serious
+     - Every bench checks the bias branch (at least 100 nA) and VOUT (within 25 mV, with under
+       5 mV of ripple) before its event and prints no figure otherwise; dropout checks the bias
+       and ripple only and has a row that VOUT stays below 1.224 V.
+     - ``tests/no_startup.test.tcl``; ``dropout_high`` (own row)
+   * - 10
+     - An input pair in a well at VIN loses 0.14 to 0.21 V of tail headroom to body effect at
+       ss and -40 C.
+     - minor
+     - The pair sits in its own well, tied to its common source.
+     - ``reg`` and ``dropout`` at slow
+   * - 11
+     - ``startup_bias`` holds 100 nA at every corner, and a weak-inversion bias falls to about
+       0.53 of typical at slow.
+     - minor
+     - The bias branch carries 255 nA at typical and 133 nA at slow.
+     - ``startup_bias`` at every corner; ``bias`` block bench
+   * - 12
+     - At the fast corner the amplifier winds up while VOUT is low, and only a 160 nA pull-up
+       lifts the gate afterwards, so VOUT could reach VIN during start-up while the start-up
+       row, sampled at 100 us and 1 mA, still passes.
+     - serious
+     - The driver's pull-up is a copy of the pair's current, and the pass copy adds up to
+       about 3 uA to the tail while the gate is low, so the pull-up is no longer a fixed
+       160 nA. Highest VOUT during start-up is 1.213 V at fast and 10 uA.
+     - ``startup_peak`` (own row, 1.35 V, 10 uA and 1 mA, every corner)

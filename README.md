@@ -1,0 +1,110 @@
+# Mekvo
+
+Mekvo is a capless 1.200 V low-dropout regulator hard IP in IHP SG13G2, built from sg13_hv
+devices only, for an always-on domain. It runs from 1.62 to 1.98 V over -40 to 105 C and
+supplies 10 uA to 5 mA into a 500 pF cap_cmim decap that belongs to the load. The reference is
+0.600 V from a 10 kOhm source. The loop lives on a few hundred nanoamps, so a coupling
+capacitor from VOUT feeds a peak detector that boosts the gate driver during load edges.
+
+## Block diagram
+
+```
+   VIN ─────────┬──────────────────┬─────────────────┬──────────────┐
+                │                  │                 │              │
+  VREF ─INP─►┌──┴───────────┐  ┌───┴───────┐   ┌─────┴─────┐        │
+             │ ldo_ea       │  │ ldo_boost │   │ ldo_pass  │        │
+             │ OTA, pass    │  │ CB, peak  │   │ PMOS      │        │
+   FB ─INN──►│ copy in tail ├DRV┤ detectors ├─┐ │ 630/0.45  │        │
+             │ Cm ──GATE────┼──┼───────────┼─┴►│ GATE      ├─VOUT ──┴─► load, 500 pF
+             └──┬───────────┘  └───▲───────┘   └───────────┘   │
+                │ PBIAS            │ VOUT                        │
+             ┌──┴───────┐          └─────────────────────────────┤
+             │ ldo_bias │ PBIAS, NBIAS to ldo_boost              │
+             └──────────┘     ┌─────────────┐                    │
+   FB ◄───────────────────────┤ ldo_divider ├◄───────────────────┘
+                              └─────────────┘
+```
+
+The error amplifier is a PMOS pair in its own well with NMOS diode loads. The pull-down of the
+gate driver copies the INN side (with a cascode), and the pull-up copies the INP side through
+a PMOS mirror. A 1/525 copy of the pass device adds its current, capped near 3 uA, to the
+pair's 100 nA tail, so the crossover rises from about 35 kHz at 10 uA to 300 kHz at 1 mA. This
+gives 48 dB of PSRR at 1 kHz without a second integrator. Cm (2.9 pF) across the pass device
+is the only compensation capacitor. The boost couples VOUT through CB (4 pF) into a class-AB
+common-gate pair, and behind a dead band of one bias unit it sinks current from DRV when VOUT
+falls and sources it when VOUT rises.
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | pass device's well |
+| VSS | ground | 0 V | one substrate ground |
+| VREF | input | 0.600 V | from 10 kOhm, no DC current drawn |
+| VOUT | output | 1.200 V | 10 uA to 5 mA, 500 pF cap_cmim outside the IP |
+
+## Results
+
+Figures from `signoff run signoff/mekvo.toml` on the schematic netlists (no layout is drawn
+yet). Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, wcs), fast (ff, 1.98 V, 105 C,
+bcs).
+
+| Row | Limit | Typical | Worst corner |
+|---|---|---|---|
+| VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -2.7 / -3.1 mV | -3.9 mV (fast, 10 uA) |
+| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 3.71 uA | typical only |
+| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 61.7 / 71.0 / 73.1 deg | 51.7 deg (fast, 10 uA) |
+| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | **169.4 mV, unmet** | 175.6 mV (fast) |
+| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 115.5 mV | 126.1 mV (fast) |
+| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -14.4 to 7.6 mV | -14.9 mV (fast) |
+| VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1972 V (slow, -40 C) |
+| PSRR at 1 kHz, 1 mA | at least 45 dB | 47.9 dB | 45.6 dB (slow) |
+| PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **9.4 dB, unmet** | 7.1 dB (slow) |
+| VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -2.7 mV | -2.9 mV (fast) |
+| Bias branch after the ramp | at least 100 nA | 254.8 nA | 133.4 nA (slow) |
+| Model against transistors | within 20 % | not built | |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Typical | Worst corner |
+|---|---|---|---|
+| Rebound after the rising edge | at most 150 mV | 24.0 mV | 24.6 mV (fast) |
+| Rebound after the falling edge | at most 150 mV | 11.6 mV | 18.9 mV (slow) |
+| VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1975 V (slow, 105 C) |
+| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.213 / 1.197 V | 1.213 V (fast, 10 uA) |
+| VOUT error at ff and -40 C, three loads | within 25 mV | fast only | see the run |
+| Undershoot at ff and -40 C | at most 150 mV | fast only | see the run |
+
+Block benches, from `make blocks` (schematic, typical unless noted):
+
+| Block | Figure |
+|---|---|
+| ldo_bias | branch current 254.8 nA (slow 133.4, fast 528.5), own supply 0.76 uA |
+| ldo_boost | idle 440 nA, net idle into DRV 0.004 nA, charge gain 34.9 pF falling and 36.4 pF rising (fast 18.7 and 15.7), 0.00005 pF for a 5 mV step, decay 445 ns |
+| ldo_pass | 630 um / 0.45 um, 63 fingers; gate at 0.71 V for 5 mA; 382 mV of VSD at 6.5 mA and 1.27 V VSG at slow; leakage 298 nA at fast |
+| ldo_divider | 597 kOhm, ratio 0.5 within 0.5 ppm, 150 fF at FB |
+| mismatch, 30 samples | pair 20u/2u sigma 0.96 mV, mirror 4u/8u 2.17 mV, source 1u/4u 3.84 mV, divider segment 0.47 %, divider at VOUT 0.97 mV |
+
+Open items are listed in `signoff/pending`, which CI prints.
+
+## Building and testing
+
+`make` netlists the five leaf cells from xschem into `build/netlist`. `make test` is the test
+command: it runs the project's own tests (`tclsh tests/run.tcl`), prints the open items and then
+runs `signoff run` on every configuration in `signoff/`. `make blocks` runs the block benches.
+`.ci/run` installs the Debian packages it uses and runs `make test`.
+
+Tools the project needs:
+- `signoff`, the sign-off command installed on the machine. Only SIGNOFF PASS is signed off;
+  SIGNOFF OPEN means that everything that failed is on the pending list.
+- xschem, ngspice 45, and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+- Tcl 8.6 with tcllib, make and patch (installed by `.ci/run`).
+
+## Files
+
+| Path | Content |
+|---|---|
+| `xschem/` | the leaf cells, with `gen/ldo_divider.tcl`, which types out `ldo_divider.sch` |
+| `src/` | `ldo_open.spice` (DRV and GATE apart) and `ldo.spice` (joined) |
+| `bench/` | the regulator's decks, `loop_margin.tcl`, and the block benches in `blocks/` |
+| `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, and `pending` |
+| `tests/` | the project's own tests and their inputs in `cases/` |
+| `doc/` | `design_review.rst` and `design_notes.md` |
