@@ -37,7 +37,7 @@ fault below held for the plan as it then stood; the fix is what the design does 
      - fatal
      - The lag-lead way was tried first and measured 28.7 dB of T at 1 kHz and 1 mA at
        typical, with 26 degrees at fast and 10 uA. The crossover now rises with load: a
-       1/525 copy of the pass device adds its current to the tail.
+       1/286 copy of the pass device adds its current to the tail.
      - ``psrr_1k`` at every corner; ``loop`` prints ``t1k_db``
    * - 4
      - At rest the boost adds A_I Cb of Miller capacitance, pulling the inner pole to 12 to
@@ -101,6 +101,6 @@ fault below held for the plan as it then stood; the fix is what the design does 
        row, sampled at 100 us and 1 mA, still passes.
      - serious
      - The driver's pull-up is a copy of the pair's current, and the pass copy adds up to
-       about 3 uA to the tail while the gate is low, so the pull-up is no longer a fixed
+       about 6 uA to the tail while the gate is low, so the pull-up is no longer a fixed
        160 nA. Highest VOUT during start-up is 1.213 V at fast and 10 uA.
      - ``startup_peak`` (own row, 1.35 V, 10 uA and 1 mA, every corner)

@@ -13,24 +13,24 @@ C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=DRV}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=GATE}
 C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=PBIAS}
 T {TAIL AND LOAD TRACKING} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VIN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
-T {fixed tail, 0.4 unit, sets light-load crossover} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed tail, 0.3 unit, sets light-load crossover} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.45u w=2.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=SENSE}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VIN}
-T {pass copy, 1/525, raises gm1 with load} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pass copy, 1/286, raises gm1 with load} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=PBIAS}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 lab=SENSE}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VIN}
-T {12 units, caps the copy near 3 uA at start-up} 540 50 0 0 0.2 0.2 {}
+T {24 units, caps the copy near 6 uA at start-up} 540 50 0 0 0.2 0.2 {}
 T {INPUT PAIR} 900 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=NA}

@@ -11,7 +11,7 @@ schematic simulations in ngspice; the run is named with each.
   typical, so PSRR near 29 dB against 45 dB, and 26 degrees of margin at fast and 10 uA. The
   crossover of that loop does not depend on load, and no split of crossover and zero gives
   50 dB at 1 kHz at slow while keeping 45 degrees at fast. We took the load-tracking way: a
-  copy of the pass device (1/525) adds its current to the stage 1 tail.
+  copy of the pass device (now 1/286) adds its current to the stage 1 tail.
 - **Lag-lead start-up hung at light load.** With a 25 nA tail, stage 1 charges Cc at about
   1.2 mV/us, so at 10 uA VOUT peaked at 1.04 V and then fell to 0.06 V by 100 us at typical.
   The fix came with the change above: no capacitor sits at stage 1's output.
@@ -24,6 +24,10 @@ schematic simulations in ngspice; the run is named with each.
   its 50 nA load, so the pass device stayed off. The amplifier is now a symmetric OTA: the
   pull-down copies the INN side and the pull-up copies the INP side through a PMOS mirror, so
   both follow the tail.
+- **Thin margins at the corners.** With a 1/525 copy capped at 3 uA and a 100 nA tail, PSRR
+  at 1 kHz was 45.6 dB at slow and the margin at fast and 10 uA 51.7 degrees, short of the
+  50 dB and 55 degree design targets. A 1/286 copy capped near 6 uA and a 77 nA tail give
+  48.0 dB and 54.1 degrees (``psrr`` and ``loop`` benches).
 - **Small mirrors left the driver in triode at 5 mA.** The 2u/10u mirrors needed 0.95 V of
   VGS at 1.5 uA, the pull-down went into triode, and VOUT fell 17.7 mV at 5 mA (``reg``,
   typ). Mirrors of 6u/6u (NMOS) and 10u/5u (PMOS) and an 8u/1u cascode bring it to -3.0 mV.
