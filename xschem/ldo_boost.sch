@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 3280 0 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 3320 -30 0 1 {name=l23 lab=Y}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=l24 lab=Y}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=MCN l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l25 lab=VGN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=MCN l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l25 lab=G}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l26 lab=DP}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l27 lab=X}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l28 lab=VSS}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 3280 200 0 0 {name=l45 lab=A}
 C {devices/lab_pin.sym} 3320 170 0 1 {name=l46 lab=A}
 C {devices/lab_pin.sym} 3320 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 3320 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MON l=0.45u w=7.2u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MON l=0.45u w=2.8u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=A}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l50 lab=DRV}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l51 lab=VSS}
@@ -107,18 +107,48 @@ T {unit, 4 in series give Iu/4 to the gate stack} 40 50 0 0 0.2 0.2 {}
 T {unit, series} 680 50 0 0 0.2 0.2 {}
 T {unit, series} 1320 50 0 0 0.2 0.2 {}
 T {unit, series} 1960 50 0 0 0.2 0.2 {}
-T {replica of one MCN finger} 2600 50 0 0 0.2 0.2 {}
+T {sets VGN for MSN, which copies it} 2600 50 0 0 0.2 0.2 {}
 T {replica of one MCP finger, own well} 3240 50 0 0 0.2 0.2 {}
-T {two replica fingers, I0 = 2 x stack, wide for weak inversion} 40 250 0 0 0.2 0.2 {}
+T {two fingers of MNG, short for low gate charge on G} 40 250 0 0 0.2 0.2 {}
 T {two replica fingers, own well keeps X low for headroom} 680 250 0 0 0.2 0.2 {}
 T {diode, wide to keep VSG low at 2 uA} 1320 250 0 0 0.2 0.2 {}
 T {same as MDP, gain 1} 1960 250 0 0 0.2 0.2 {}
 T {unit, dead band Iu, about 2 x I0} 2600 250 0 0 0.2 0.2 {}
 T {small diode, low gate charge on A} 3240 250 0 0 0.2 0.2 {}
-T {18 fingers of MNA, sink gain 18, more rings at ff -40 C} 40 450 0 0 0.2 0.2 {}
+T {7 fingers of MNA, sink gain 7, more rings at ff -40 C} 40 450 0 0 0.2 0.2 {}
 T {diode, wide to keep VGS low at 2 uA} 680 450 0 0 0.2 0.2 {}
 T {same as MDN, gain 1} 1320 450 0 0 0.2 0.2 {}
 T {unit, dead band Iu, about 2 x I0} 1960 450 0 0 0.2 0.2 {}
 T {small diode, low gate charge on B} 2600 450 0 0 0.2 0.2 {}
 T {26 fingers of MPB, source gain 26, weaker PMOS CG} 3240 450 0 0 0.2 0.2 {}
 T {4 pF coupling, lower plate on X} 140 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MSN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l75 lab=VGN}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l76 lab=SP}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l77 lab=X}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l78 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 600 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 600 0 0 {name=l79 lab=SP}
+C {devices/lab_pin.sym} 760 630 0 1 {name=l80 lab=SP}
+C {devices/lab_pin.sym} 760 570 0 1 {name=l81 lab=VIN}
+C {devices/lab_pin.sym} 760 600 0 1 {name=l82 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 600 0 0 {name=MSM l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 600 0 0 {name=l83 lab=SP}
+C {devices/lab_pin.sym} 1400 630 0 1 {name=l84 lab=G}
+C {devices/lab_pin.sym} 1400 570 0 1 {name=l85 lab=VIN}
+C {devices/lab_pin.sym} 1400 600 0 1 {name=l86 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 600 0 0 {name=MNG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 600 0 0 {name=l87 lab=G}
+C {devices/lab_pin.sym} 2040 570 0 1 {name=l88 lab=G}
+C {devices/lab_pin.sym} 2040 630 0 1 {name=l89 lab=YG}
+C {devices/lab_pin.sym} 2040 600 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2660 600 0 0 {name=MPG l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2640 600 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 2680 630 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 2680 570 0 1 {name=l93 lab=YG}
+C {devices/lab_pin.sym} 2680 600 0 1 {name=l94 lab=YG}
+T {sense, copy of MNY, its current follows X alone} 40 650 0 0 0.2 0.2 {}
+T {small diode, low charge on SP} 680 650 0 0 0.2 0.2 {}
+T {same as MSD, gain 1 into G} 1320 650 0 0 0.2 0.2 {}
+T {short diode, G moves two diodes per e-fold of sense current} 1960 650 0 0 0.2 0.2 {}
+T {second diode of the G stack, own well} 2600 650 0 0 0.2 0.2 {}

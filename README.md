@@ -28,7 +28,7 @@ capacitor from VOUT feeds a peak detector that boosts the gate driver during loa
 The error amplifier is a PMOS pair in its own well with NMOS diode loads. The pull-down of the
 gate driver copies the INN side (with a cascode), and the pull-up copies the INP side through
 a PMOS mirror. A 1/286 copy of the pass device adds its current, capped near 6 uA, to the
-pair's 77 nA tail, so the crossover rises from about 35 kHz at 10 uA to 300 kHz at 1 mA. This
+pair's 77 nA tail, so the crossover rises from about 34 kHz at 10 uA to 450 kHz at 1 mA. This
 gives 48 dB of PSRR at 1 kHz without a second integrator. Cm (2.9 pF) across the pass device
 is the only compensation capacitor. The boost couples VOUT through CB (4 pF) into a class-AB
 common-gate pair, and behind a dead band of one bias unit it sinks current from DRV when VOUT

@@ -17,8 +17,8 @@ schematic simulations in ngspice; the run is named with each.
   The fix came with the change above: no capacitor sits at stage 1's output.
 - **The pass copy latched the amplifier.** Without a limit, a pass copy with its gate at 0 V
   drove tens of microamps into the tail, both pair devices saturated, and an operating point
-  with GATE at 0 V and VOUT at VIN appeared at fast. A series PMOS of 12 bias units now caps
-  the copy near 3 uA.
+  with GATE at 0 V and VOUT at VIN appeared at fast. A series PMOS of bias units (now 24) caps
+  the copy (now near 6 uA).
 - **A fixed-current driver could not pull the gate down at start-up.** With FB near 0 V, stage
   1's output can rise only to the tail voltage (about 0.5 V), where the driver sinks less than
   its 50 nA load, so the pass device stayed off. The amplifier is now a symmetric OTA: the
