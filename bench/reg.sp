@@ -21,8 +21,9 @@ save v(vout) i(vibias)
 tran 50n 200u
 meas tran ib avg i(vibias) from=180u to=200u
 meas tran vo avg v(vout) from=180u to=200u
-if (ib < 100n) | (abs(vo - 1.2) > 0.025)
-  echo "no figure: bias or VOUT out of range before the measurement"
+meas tran vo_pp pp v(vout) from=150u to=200u
+if (ib < 100n) | (abs(vo - 1.2) > 0.025) | (vo_pp > 0.005)
+  echo "no figure: bias, VOUT or its ripple out of range before the measurement"
 else
   let err = (vo - 1.2)*1000
   echo "vout_err_mv = $&err"

@@ -24,7 +24,7 @@ tran 10n 350u 0 20n
 * BEFORE THE FIRST EDGE
 meas tran ib avg i(vibias) from=140u to=150u
 meas tran vlight avg v(vout) from=140u to=150u
-meas tran vlight_pp pp v(vout) from=140u to=150u
+meas tran vlight_pp pp v(vout) from=100u to=150u
 
 * 0.1 TO 5 MA
 meas tran vdip min v(vout) from=150u to=250u

@@ -1,0 +1,261 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases_dir [file join $root tests cases benches]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] benches_test_[pid]]
+file delete -force $work
+file mkdir $work
+
+proc check {name condition reason} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: [string map {"\n" " | "} [uplevel 1 [list subst $reason]]]"
+    }
+}
+
+proc read_file {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# FIGURES OF EACH DECK
+set figures {
+    reg {vout_err_mv}
+    iq {iq_ua}
+    step {undershoot_mv overshoot_mv rebound_up_mv rebound_down_mv}
+    static {verr_mv}
+    dropout {vout_v error_mv}
+    psrr {psrr_1k_db psrr_100k_db}
+    startup {vout_err_mv ibias_na vout_peak_v}
+    startup_peak {vout_peak_v}
+}
+
+# BASE COPY
+# Netlisted once, and every stand-in's copy starts from it.
+set base [file join $work base]
+file mkdir $base
+foreach item {Makefile xschem src bench signoff} {
+    file copy [file join $root $item] $base
+}
+set netlist_status [catch {exec make -C $base -s netlist 2>@1} netlist_output]
+check netlist {$netlist_status == 0} {make netlist failed: $netlist_output}
+if {$netlist_status} {
+    file delete -force $work
+    exit 0
+}
+
+# RUNS
+# One copy a stand-in. signoff runs at most 3 decks at once, and every deck sets
+# one ngspice thread. temp=27 keeps the rows' own temperatures out. static runs on
+# its own, because --samples applies to every deck of a call and takes no fewer
+# than 2, of which the first is read.
+proc simulate {copy bench out} {
+    set samples [expr {$bench eq "static" ? "--samples 2" : ""}]
+    set status [catch {
+        exec sh -c "cd '$copy' && signoff sim signoff/mekvo.toml $bench --corner typ --at temp=27 $samples -j 3 --out $out" 2>@1
+    } output]
+    list $status $output
+}
+
+proc run_standin {standin benches} {
+    global base work cases_dir
+    set copy [file join $work $standin]
+    file copy $base $copy
+    file copy -force [file join $cases_dir $standin.spice] [file join $copy src ldo_open.spice]
+    set others [lsearch -all -inline -not -exact $benches static]
+    if {[llength $others] > 0} {
+        simulate $copy $others build/test_$standin
+    }
+    if {"static" in $benches} {
+        simulate $copy static build/test_${standin}_static
+    }
+}
+
+proc run_log {standin bench {load ""}} {
+    global work
+    set out [expr {$bench eq "static" ? "test_${standin}_static" : "test_$standin"}]
+    set folder [file join $work $standin build $out spec $bench]
+    if {$bench eq "static"} {
+        set pattern typ*_sample_1
+    } elseif {$load eq ""} {
+        set pattern typ*
+    } else {
+        set pattern typ_iload_${load}_*
+    }
+    set runs [glob -nocomplain -type d -directory $folder $pattern]
+    if {[llength $runs] != 1} {
+        return ""
+    }
+    read_file [file join [lindex $runs 0] run.log]
+}
+
+proc figure {log name} {
+    if {[regexp -line "^$name = (\\S+)\\s*\$" $log -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+# a known answer within an absolute tolerance
+proc expect {case standin bench load name value tolerance} {
+    set log [run_log $standin $bench $load]
+    set measured [figure $log $name]
+    if {$log eq ""} {
+        puts "FAIL $case: $bench left no run log"
+    } elseif {$measured eq ""} {
+        puts "FAIL $case: $bench printed no $name"
+    } elseif {abs($measured - $value) > $tolerance} {
+        puts "FAIL $case: $name = $measured, expected $value within $tolerance"
+    } else {
+        puts "PASS $case"
+    }
+}
+
+# no figure at any of the loads, and the deck's own "no figure" line
+proc expect_none {case standin bench {loads {""}}} {
+    global figures
+    foreach load $loads {
+        set log [run_log $standin $bench $load]
+        set where [expr {$load eq "" ? $bench : "$bench at $load"}]
+        if {$log eq ""} {
+            puts "FAIL $case: $where left no run log"
+            return
+        }
+        foreach name [dict get $figures $bench] {
+            if {[regexp -line "^$name = (.*)\$" $log -> value]} {
+                puts "FAIL $case: $where printed $name = $value"
+                return
+            }
+        }
+        if {![regexp -line {^no figure: } $log]} {
+            puts "FAIL $case: $where gave no \"no figure\" line"
+            return
+        }
+    }
+    puts "PASS $case"
+}
+
+set loads {10u 1m 5m}
+
+# NOMINAL
+# 1.200 V behind 2.5 ohm, 242.5 nA in the monitor, 6.4 uA of own supply current
+run_standin nominal {reg iq static dropout startup_peak}
+expect nominal_reg_10u nominal reg 10u vout_err_mv -0.025 0.005
+expect nominal_reg_1m nominal reg 1m vout_err_mv -2.5 0.05
+expect nominal_reg_5m nominal reg 5m vout_err_mv -12.5 0.1
+expect nominal_iq nominal iq "" iq_ua 6.4 0.05
+expect nominal_static nominal static "" verr_mv -2.5 0.05
+expect nominal_dropout_vout nominal dropout "" vout_v 1.1875 0.0002
+expect nominal_dropout_error nominal dropout "" error_mv -12.5 0.1
+expect nominal_startup_peak_10u nominal startup_peak 10u vout_peak_v 1.199975 0.0005
+expect nominal_startup_peak_1m nominal startup_peak 1m vout_peak_v 1.1975 0.0005
+
+# SUPPLY REJECTION
+run_standin psrr {psrr}
+expect psrr_1k psrr psrr "" psrr_1k_db 60.00 0.1
+expect psrr_100k psrr psrr "" psrr_100k_db 23.01 0.1
+
+# LOAD STEP, EXCURSIONS IN BOTH ORDERS
+foreach standin {step_first step_second} {
+    run_standin $standin {step}
+    expect ${standin}_undershoot $standin step "" undershoot_mv 50 0.1
+    expect ${standin}_overshoot $standin step "" overshoot_mv 70 0.1
+    expect ${standin}_rebound_up $standin step "" rebound_up_mv 25 0.1
+    expect ${standin}_rebound_down $standin step "" rebound_down_mv 15 0.1
+}
+
+# START-UP, OVERSHOOTS IN BOTH ORDERS
+foreach standin {startup_first startup_second} {
+    run_standin $standin {startup startup_peak}
+    expect ${standin}_vout_err $standin startup "" vout_err_mv -10 0.1
+    expect ${standin}_ibias $standin startup "" ibias_na 242.5 5
+    expect ${standin}_peak $standin startup "" vout_peak_v 1.3 0.0005
+    expect ${standin}_peak_10u $standin startup_peak 10u vout_peak_v 1.3 0.0005
+    expect ${standin}_peak_1m $standin startup_peak 1m vout_peak_v 1.3 0.0005
+}
+
+# BIAS MONITOR AT ZERO
+# startup prints as measured, so its bias reads zero there
+run_standin bias_off {reg iq step static dropout psrr startup}
+expect_none bias_off_reg bias_off reg $loads
+foreach bench {iq step static dropout psrr} {
+    expect_none bias_off_$bench bias_off $bench
+}
+expect bias_off_startup_ibias bias_off startup "" ibias_na 0 1
+expect bias_off_startup_vout_err bias_off startup "" vout_err_mv -2.5 0.05
+
+# VOUT 40 MV OFF
+# static keeps its figure inside 100 mV, and dropout is gated by bias and ripple alone
+foreach {standin offset} {vout_low -40 vout_high 40} {
+    run_standin $standin {reg iq step static dropout psrr}
+    expect_none ${standin}_reg $standin reg $loads
+    foreach bench {iq step psrr} {
+        expect_none ${standin}_$bench $standin $bench
+    }
+    expect ${standin}_static $standin static "" verr_mv $offset 0.1
+    expect ${standin}_dropout_vout $standin dropout "" vout_v [expr {1.2 + $offset / 1000.0}] 0.0002
+    expect ${standin}_dropout_error $standin dropout "" error_mv $offset 0.1
+}
+
+# VOUT 150 MV LOW
+run_standin vout_sag {static dropout}
+expect_none vout_sag_static vout_sag static
+expect vout_sag_dropout_vout vout_sag dropout "" vout_v 1.05 0.0002
+expect vout_sag_dropout_error vout_sag dropout "" error_mv -150 0.1
+
+# RIPPLE BEFORE THE EVENT
+run_standin ripple {reg iq step static dropout}
+expect_none ripple_reg ripple reg $loads
+foreach bench {iq step static dropout} {
+    expect_none ripple_$bench ripple $bench
+}
+
+# FLOATING VOUT
+# dropout and startup print as measured, so their figures must show the fault
+run_standin floating {reg iq step static dropout psrr startup startup_peak}
+expect_none floating_reg floating reg $loads
+foreach bench {iq step static psrr} {
+    expect_none floating_$bench floating $bench
+}
+expect floating_dropout floating dropout "" vout_v 0 0.001
+expect floating_startup floating startup "" vout_err_mv -1200 1
+set peaks {}
+set runs 0
+foreach load {10u 1m} {
+    set log [run_log floating startup_peak $load]
+    if {$log ne ""} {
+        incr runs
+        lappend peaks [figure $log vout_peak_v]
+    }
+}
+if {$runs < 2} {
+    puts "FAIL floating_startup_peak: startup_peak left [expr {2 - $runs}] of its 2 run logs out"
+} else {
+    check floating_startup_peak {[join $peaks ""] eq ""} \
+        {a dead output printed vout_peak_v [join $peaks {, }] at 10 uA and 1 mA, which meets the 1.35 V row}
+}
+
+# MISSING INCLUDE
+# src/ldo.spice names an ldo_open.spice that is not there
+set missing [file join $work missing]
+file copy $base $missing
+file delete [file join $missing src ldo_open.spice]
+foreach bench [dict keys $figures] {
+    lassign [simulate $missing $bench build/test_$bench] status output
+    set printed {}
+    foreach log [glob -nocomplain [file join $missing build test_$bench spec $bench * run.log]] {
+        foreach name [dict get $figures $bench] {
+            if {[figure [read_file $log] $name] ne ""} {
+                lappend printed $name
+            }
+        }
+    }
+    check missing_include_$bench {$status != 0 && [llength $printed] == 0} \
+        {signoff exit status $status, figures printed: '$printed', output: $output}
+}
+
+file delete -force $work

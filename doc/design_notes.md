@@ -43,10 +43,19 @@ schematic simulations in ngspice; the run is named with each.
 - **A larger standing current made the boost latch.** With the sensing pair at 500 nA, node X
   rose after a VOUT rise and stayed there, the source path held the gate up and VOUT
   collapsed.
-- **The undershoot is still 169 mV at typical.** The sensing node X is not low impedance: the
-  common-gate pair needs about 40 mV of X per e-fold of current, so X follows VOUT for the
-  first 100 to 150 mV of the droop and the boost starts late. A smaller dead band (164 mV) or
-  CB 6 pF (166 mV) rang at ff and -40 C. The row stays open.
+- **The undershoot was 169 mV at typical.** The sensing node X is not low impedance: the
+  common-gate pair needs about 40 mV of X per e-fold of current, so X followed VOUT for the
+  first 100 to 150 mV of the droop and the boost started late. A smaller dead band (164 mV) or
+  CB 6 pF (166 mV) rang at ff and -40 C. The fix drives MCN's gate instead of holding it: a
+  copy of the X-dependent current (MSN) feeds a two-diode stack on MCN's gate (G), so G rises
+  about twice as far as X falls and X needs a third of the swing. Undershoot is now 111 mV at
+  typical and 108 to 129 mV at the corners and crossings.
+- **The sensed gate drive first made things worse.** With MCN still 16u/2u the G node took
+  about 170 ns to move, gave no early help and then drove too hard, so the sink and source
+  took turns and VOUT collapsed at typical. A short MCN and G stack (0.5 um) made G fast, and
+  the sink output had to come down from 18 to 7 fingers before typical and ff at -40 C stopped
+  ringing. A current limit in the sink path also stopped the ringing but cut the peak sink
+  current (141 mV at typical), so it was dropped.
 - **Output gates turned on late.** Nodes A and B rest at the rails, and large output gates fed
   by a small net current delayed the output by 200 to 300 ns. Gain 1 ahead of the dead band
   and 0.4 um output fingers fixed it.
@@ -72,6 +81,12 @@ schematic simulations in ngspice; the run is named with each.
   unless the bias and VOUT check out.
 - **The iq bench took the bias monitor's current with the wrong sign.** It read 4.22 uA
   against 3.71 uA from the block budget. The copy's current is now added back correctly.
+- **Two benches printed figures they should have withheld.** ``reg`` checked the bias and the
+  VOUT mean but not the ripple, so a VOUT ringing 10 mV around 1.200 V read 0 mV, and
+  ``startup_peak`` printed its peak with no check at all, so a dead output met its row. Both
+  were found by the stand-in regulators of ``tests/benches.test.tcl``. ``reg`` now withholds
+  its figure above 5 mV of ripple, ``startup_peak`` unless the bias and VOUT have settled, and
+  the step bench's ripple window is 50 us instead of 10 us.
 - **xschem exited 10 and make deleted good netlists.** A symbol's pin direction (in) did not
   match the schematic's iopin (inout). Every symbol pin is inout.
 - **Tcl accepts nan and inf as doubles.** The loop-margin reader checks fields against a
