@@ -1,26 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set cases_dir [file join $root tests cases benches]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] benches_test_[pid]]
-file delete -force $work
-file mkdir $work
-
-proc check {name condition reason} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [string map {"\n" " | "} [uplevel 1 [list subst $reason]]]"
-    }
-}
-
-proc read_file {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # FIGURES OF EACH DECK
 set figures {

@@ -1,19 +1,8 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set script [file join $root bench loop_margin.tcl]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loop_margin_test_[pid]]
-file delete -force $work
-file mkdir $work
 
 # The script must read the file named on its command line
 unset -nocomplain env(SIGNOFF_DIR)
-
-proc check {name condition reason} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [string map {"\n" " | "} [uplevel 1 [list subst $reason]]]"
-    }
-}
 
 proc run_script {args} {
     global script

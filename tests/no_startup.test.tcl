@@ -1,25 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] no_startup_test_[pid]]
-file delete -force $work
-file mkdir $work
-
-proc check {name condition reason} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [string map {"\n" " | "} [uplevel 1 [list subst $reason]]]"
-    }
-}
-
-proc read_file {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # COPIES OF THE PROJECT
 # One copy as it is and one with the start-up removed, each netlisted on its own.
