@@ -75,17 +75,17 @@ C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=A}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l50 lab=DRV}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 400 0 0 {name=MDN l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 400 0 0 {name=MDN l=0.7u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l53 lab=DN}
 C {devices/lab_pin.sym} 760 370 0 1 {name=l54 lab=DN}
 C {devices/lab_pin.sym} 760 430 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 760 400 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 400 0 0 {name=MNM l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 400 0 0 {name=MNM l=0.7u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 400 0 0 {name=l57 lab=DN}
 C {devices/lab_pin.sym} 1400 370 0 1 {name=l58 lab=B}
 C {devices/lab_pin.sym} 1400 430 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1400 400 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 400 0 0 {name=MPDB l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 400 0 0 {name=MPDB l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 400 0 0 {name=l61 lab=PBIAS}
 C {devices/lab_pin.sym} 2040 430 0 1 {name=l62 lab=B}
 C {devices/lab_pin.sym} 2040 370 0 1 {name=l63 lab=VIN}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2640 400 0 0 {name=l65 lab=B}
 C {devices/lab_pin.sym} 2680 430 0 1 {name=l66 lab=B}
 C {devices/lab_pin.sym} 2680 370 0 1 {name=l67 lab=VIN}
 C {devices/lab_pin.sym} 2680 400 0 1 {name=l68 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MOP l=0.45u w=10.4u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MOP l=0.45u w=6.4u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3280 400 0 0 {name=l69 lab=B}
 C {devices/lab_pin.sym} 3320 430 0 1 {name=l70 lab=DRV}
 C {devices/lab_pin.sym} 3320 370 0 1 {name=l71 lab=VIN}
@@ -116,11 +116,11 @@ T {same as MDP, gain 1} 1960 250 0 0 0.2 0.2 {}
 T {unit, dead band Iu, about 2 x I0} 2600 250 0 0 0.2 0.2 {}
 T {small diode, low gate charge on A} 3240 250 0 0 0.2 0.2 {}
 T {7 fingers of MNA, sink gain 7, more rings at ff -40 C} 40 450 0 0 0.2 0.2 {}
-T {diode, wide to keep VGS low at 2 uA} 680 450 0 0 0.2 0.2 {}
-T {same as MDN, gain 1} 1320 450 0 0 0.2 0.2 {}
-T {unit, dead band Iu, about 2 x I0} 1960 450 0 0 0.2 0.2 {}
+T {diode, L 0.7u for low charge on DN, wide for headroom under MCP} 680 450 0 0 0.2 0.2 {}
+T {8 fingers of MDN, gain 2 into B, halves the slew time of B} 1320 450 0 0 0.2 0.2 {}
+T {two units, dead band 2 Iu against 2 x I0 from MNM} 1960 450 0 0 0.2 0.2 {}
 T {small diode, low gate charge on B} 2600 450 0 0 0.2 0.2 {}
-T {26 fingers of MPB, source gain 26, weaker PMOS CG} 3240 450 0 0 0.2 0.2 {}
+T {16 fingers of MPB, 18 or more ring at ff -40 C} 3240 450 0 0 0.2 0.2 {}
 T {4 pF coupling, lower plate on X} 140 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MSN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l75 lab=VGN}
