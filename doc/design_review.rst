@@ -44,30 +44,37 @@ fault below held for the plan as it then stood; the fix is what the design does 
        19 kHz; at fast and 105 C the margin falls to 16 to 47 degrees.
      - fatal
      - The boost's outputs sit behind a dead band of one bias unit, so its small-signal gain
-       at rest is near zero (0.00005 pF of charge gain for a 5 mV step against 35 pF at
-       100 mV).
+       at rest is near zero (0.00007 pF of charge gain for a 5 mV step against 17.9 pF falling
+       and 45.1 pF rising at 100 mV, typical). Lowest phase margin 53.6 degrees at fast and
+       10 uA.
      - ``pm`` at every corner with the boost in; ``boost`` block bench ``qgain_small_pf``
    * - 5
      - The boost was sized for 10 mV/ns, but within the limit VOUT moves under 1 mV/ns, so it
        gives only 7 to 15 uA; by charge the fast corner deviates 150 to 240 mV.
      - serious
-     - Sized by charge: 35 pF of charge gain at 100 mV in 100 ns at typical. The undershoot
-       still misses its row (169 mV at typical) and is listed as open.
-     - ``step_up``, ``step_down`` at every corner
+     - Sized by charge, with a sensed gate drive on the falling side: 17.9 pF falling and
+       45.1 pF rising at 100 mV in 100 ns at typical (13.1 and 21.8 pF at fast). Undershoot
+       107.5 mV and overshoot 103.7 mV at typical; worst 129.5 mV and 145.5 mV at ss and
+       105 C.
+     - ``step_up``, ``step_down`` at every corner; ``step_up_slow_hot``,
+       ``step_down_slow_hot``, ``step_up_fast_cold`` (own rows)
    * - 6
      - A boost current held for microseconds is integrated on the gate and drives VOUT past
        its target the other way; the step rows would not see the rebound.
      - serious
-     - The boost output follows the coupled current and decays in 445 ns at typical; the
-       step bench prints the rebound after each edge.
+     - The boost output follows the coupled current and decays in 65 ns at typical (78 ns at slow); the
+       step bench prints the rebound after each edge, at most 98.6 mV (fast, after the falling
+       edge).
      - ``step_rebound_up``, ``step_rebound_down`` (own rows, 150 mV)
    * - 7
      - Boost idle sink and source at the gate (about 0.45 uA each) exceed the driver's
        current; mirror mismatch moves GATE to a rail in some samples.
      - serious
      - The dead band holds both boost outputs off at rest; the net idle current into DRV is
-       0.004 nA at typical.
-     - ``static_err`` mismatch run; ``boost`` block bench ``idle_na``
+       0.003 nA at typical and 2.6 nA at fast. Some mismatch samples at ff and -40 C ring
+       between the sink and the source during start-up; that row is open.
+     - ``static_err`` mismatch run; ``static_fast_cold`` (own row, open); ``boost`` block
+       bench ``idle_na``
    * - 8
      - The static budget summed to 24.4 mV against 25 mV while 30 samples scatter the 3 sigma
        estimate by 13 %; a 0.5 um rhigh divider alone gives 17 mV.
@@ -102,5 +109,5 @@ fault below held for the plan as it then stood; the fix is what the design does 
      - serious
      - The driver's pull-up is a copy of the pair's current, and the pass copy adds up to
        about 6 uA to the tail while the gate is low, so the pull-up is no longer a fixed
-       160 nA. Highest VOUT during start-up is 1.213 V at fast and 10 uA.
+       160 nA. Highest VOUT during start-up is 1.216 V at fast and 10 uA.
      - ``startup_peak`` (own row, 1.35 V, 10 uA and 1 mA, every corner)

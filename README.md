@@ -28,11 +28,11 @@ capacitor from VOUT feeds a peak detector that boosts the gate driver during loa
 The error amplifier is a PMOS pair in its own well with NMOS diode loads. The pull-down of the
 gate driver copies the INN side (with a cascode), and the pull-up copies the INP side through
 a PMOS mirror. A 1/286 copy of the pass device adds its current, capped near 6 uA, to the
-pair's 77 nA tail, so the crossover rises from about 34 kHz at 10 uA to 450 kHz at 1 mA. This
-gives 48 dB of PSRR at 1 kHz without a second integrator. Cm (2.9 pF) across the pass device
-is the only compensation capacitor. The boost couples VOUT through CB (4 pF) into a class-AB
-common-gate pair, and behind a dead band of one bias unit it sinks current from DRV when VOUT
-falls and sources it when VOUT rises.
+pair's 77 nA tail, so the crossover rises from 34 kHz at 10 uA to 454 kHz at 1 mA at typical
+(`loop` bench, run below). That gives at least 48 dB of PSRR at 1 kHz without a second
+integrator. Cm (2.9 pF) across the pass device is the only compensation capacitor. The boost couples VOUT through CB (4 pF) into a class-AB
+common-gate pair. Behind a dead band of one bias unit it sinks current from DRV when VOUT
+falls, and behind two units it sources current into DRV when VOUT rises.
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
@@ -49,16 +49,16 @@ bcs).
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -2.7 / -3.1 mV | -3.9 mV (fast, 10 uA) |
-| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 3.71 uA | typical only |
-| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 61.7 / 71.0 / 73.1 deg | 51.7 deg (fast, 10 uA) |
-| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | **169.4 mV, unmet** | 175.6 mV (fast) |
-| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 115.5 mV | 126.1 mV (fast) |
-| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -14.4 to 7.6 mV | -14.9 mV (fast) |
-| VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1972 V (slow, -40 C) |
-| PSRR at 1 kHz, 1 mA | at least 45 dB | 47.9 dB | 45.6 dB (slow) |
-| PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **9.4 dB, unmet** | 7.1 dB (slow) |
-| VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -2.7 mV | -2.9 mV (fast) |
+| VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -3.1 / -4.2 mV | -4.2 mV (typical, 5 mA) |
+| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 3.83 uA | typical only |
+| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 62.5 / 63.8 / 66.8 deg | 53.6 deg (fast, 10 uA) |
+| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 107.5 mV | 116.7 mV (fast) |
+| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 103.7 mV | 129.0 mV (fast) |
+| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -15.2 to 7.6 mV | -15.3 mV (fast) |
+| VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1960 V (slow, 105 C) |
+| PSRR at 1 kHz, 1 mA | at least 45 dB | 49.9 dB | 48.0 dB (slow) |
+| PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.9 dB, unmet** | 10.7 dB (slow) |
+| VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -3.1 mV | -3.1 mV (typical) |
 | Bias branch after the ramp | at least 100 nA | 254.8 nA | 133.4 nA (slow) |
 | Model against transistors | within 20 % | not built | |
 
@@ -66,22 +66,28 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| Rebound after the rising edge | at most 150 mV | 24.0 mV | 24.6 mV (fast) |
-| Rebound after the falling edge | at most 150 mV | 11.6 mV | 18.9 mV (slow) |
-| VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1975 V (slow, 105 C) |
-| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.213 / 1.197 V | 1.213 V (fast, 10 uA) |
-| VOUT error at ff and -40 C, three loads | within 25 mV | fast only | see the run |
-| Undershoot at ff and -40 C | at most 150 mV | fast only | see the run |
+| Rebound after the rising edge | at most 150 mV | 0.0 mV | 0.001 mV (fast) |
+| Rebound after the falling edge | at most 150 mV | 12.0 mV | 98.6 mV (fast) |
+| VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1961 V (slow, -40 C) |
+| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.211 / 1.197 V | 1.216 V (fast, 10 uA) |
+| VOUT error at ff and -40 C, three loads | within 25 mV | fast only | -4.2 mV (5 mA) |
+| Undershoot at ff and -40 C | at most 150 mV | fast only | 110.5 mV |
+| Undershoot at ss and 105 C | at most 150 mV | slow only | 129.5 mV |
+| Overshoot at ss and 105 C | at most 150 mV | slow only | 145.5 mV |
+| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | **unmet: 9 of 30 samples ring** |
+
+A rebound of 0.0 mV means that VOUT came back to its settled value from below without
+crossing it.
 
 Block benches, from `make blocks` (schematic, typical unless noted):
 
 | Block | Figure |
 |---|---|
 | ldo_bias | branch current 254.8 nA (slow 133.4, fast 528.5), own supply 0.76 uA |
-| ldo_boost | idle 440 nA, net idle into DRV 0.004 nA, charge gain 34.9 pF falling and 36.4 pF rising (fast 18.7 and 15.7), 0.00005 pF for a 5 mV step, decay 445 ns |
-| ldo_pass | 630 um / 0.45 um, 63 fingers; gate at 0.71 V for 5 mA; 382 mV of VSD at 6.5 mA and 1.27 V VSG at slow; leakage 298 nA at fast |
+| ldo_boost | own supply 571 nA (slow 294, fast 1033), net idle current into DRV 0.003 nA (fast 2.6 nA), charge gain 17.9 pF falling and 45.1 pF rising (slow 20.2 and 55.5, fast 13.1 and 21.8), 0.00007 pF for a 5 mV step, decay 65 ns (slow 78, fast 56) |
+| ldo_pass | 630 um / 0.45 um, 63 fingers; gate at 0.71 V for 5 mA; 145 mV of VSD at 6.5 mA (382 mV at slow); leakage 298 nA at fast |
 | ldo_divider | 597 kOhm, ratio 0.5 within 0.5 ppm, 150 fF at FB |
-| mismatch, 30 samples | pair 20u/2u sigma 0.96 mV, mirror 4u/8u 2.17 mV, source 1u/4u 3.84 mV, divider segment 0.47 %, divider at VOUT 0.97 mV |
+| mismatch, 30 samples | sigma of VT: pair 20u/2u 0.78 mV, NMOS mirror 6u/6u 2.05 mV, PMOS mirror 10u/5u 1.08 mV, source 1u/4u 3.26 mV; divider segment 0.49 %, divider at VOUT 1.27 mV |
 
 Open items are listed in `signoff/pending`, which CI prints.
 

@@ -40,6 +40,30 @@ schematic simulations in ngspice; the run is named with each.
 - **CB 4 pF with output gain 25 and 35 rang at ff and -40 C.** VOUT never left 0.1 to 0.3 V
   in the 5 mA start-up (``dropout`` at the fast corner moved to -40 C). Output gain 18 and 26
   is stable there and at typical, slow and fast.
+- **The rising side answered late at ss and 105 C (overshoot 164 mV).** MCP's drain had only
+  33 mV of headroom there and the subthreshold slope is shallow when hot, so X had to rise
+  about 30 mV before the copy passed the dead band, and node B then had to fall about 0.6 V.
+  The copy into B is now 2:1 with 0.7 um devices, the dead band two units, and the source
+  output 16 fingers instead of 26, which gives 145.5 mV. More coupling (CB 6 or 8 pF), a
+  stronger source output or a higher rising gain rang at ff and -40 C; narrower or shorter
+  copies lost MCP's headroom or let drain-induced barrier lowering eat the dead band.
+- **Some mismatch samples ring at ff and -40 C (open).** With the nominal devices every corner
+  and crossing regulates, but 9 of 30 mismatch samples at ff and -40 C ring between the sink
+  and the source during start-up and VOUT collapses near 0.13 V (``static_fast_cold``). Sample
+  2 of that run, rerun outside signoff from a regulated operating point with the 0.1 to 5 mA
+  step of the ``step`` bench (a one-off deck, not committed), fell to 0.02 V on the edge and
+  came back only after the load fell again, so the ring is not confined to start-up. In the
+  same deck, switching off the mismatch of MNA alone (the sink mirror's one 0.4u/0.45u diode
+  finger, sigma of VT near 16 mV) gave a 110.9 mV undershoot, while switching off MON's, the
+  source mirror's (MPB, MOP), the sensing stack's or the dead-band copies' left the collapse.
+  In weak inversion at -40 C, an offset of 20 mV (about 1.2 sigma) would by estimate more than
+  double the sink gain of 7 (not measured), and a sink gain near 18 rang even without mismatch.
+  Three attempts, each judged on sample 2 and on the nominal ff and -40 C devices: (1) MNA 4
+  fingers and MON 28 (same gain, a quarter of the variance) collapsed even with nominal
+  devices, as node A became slower; (2) MON 6 fingers (gain 6) gave 113.8 mV nominal but sample
+  2 still collapsed; (3) MNA 2 fingers and MON 14 gave 132.8 mV nominal and sample 2 still
+  collapsed. The sink mirror needs a ratio that does not depend on a tiny diode's VT without
+  slowing node A, which is redesign work for the corner and mismatch pass; the row stays open.
 - **A larger standing current made the boost latch.** With the sensing pair at 500 nA, node X
   rose after a VOUT rise and stayed there, the source path held the gate up and VOUT
   collapsed.
