@@ -47,6 +47,33 @@ else
   echo "overshoot_mv = $&over"
   echo "rebound_up_mv = $&rebound_up"
   echo "rebound_down_mv = $&rebound_down"
+
+  * SETTLING
+  * Found from the time points, because a meas that finds no crossing keeps its
+  * old value. t_out is the last point outside the band, and the crossing back
+  * into it is interpolated. No point outside the band after the edge gives 0,
+  * and a VOUT still outside at the end of the run gives about 1e6 us.
+  let dev_up = abs(v(vout) - vheavy) - 0.01
+  let t_out = vecmax(time*((dev_up gt 0) and (time ge 150.2u) and (time le 250u)))
+  let settle_up = 0
+  if t_out gt 0
+    let t_in = vecmin(time + 1*((dev_up gt 0) or (time le t_out)))
+    let d_out = vecmax(dev_up*(time eq t_out))
+    let d_in = vecmin(dev_up*(time eq t_in))
+    let settle_up = (t_out + (t_in - t_out)*d_out/(d_out - d_in) - 150.2u)*1e6
+  end
+  echo "settle_up_us = $&settle_up"
+
+  let dev_down = abs(v(vout) - vend) - 0.01
+  let t_out = vecmax(time*((dev_down gt 0) and (time ge 250.2u)))
+  let settle_down = 0
+  if t_out gt 0
+    let t_in = vecmin(time + 1*((dev_down gt 0) or (time le t_out)))
+    let d_out = vecmax(dev_down*(time eq t_out))
+    let d_in = vecmin(dev_down*(time eq t_in))
+    let settle_down = (t_out + (t_in - t_out)*d_out/(d_out - d_in) - 250.2u)*1e6
+  end
+  echo "settle_down_us = $&settle_down"
 end
 .endc
 .end

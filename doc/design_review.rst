@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan added the start-up overshoot case (row 12). Each
-fault below held for the plan as it then stood; the fix is what the design does now.
+cases by hand. A second review of the plan added the start-up overshoot case (row 12). A third
+review, after the first whole circuit was simulated, worked through the boost as a loop of its own
+(rows 13 to 17), and the boost's second design pass was reviewed in turn (rows from 18). Each
+fault below held for the plan or design as it then stood; the fix is what the design does now, and
+a fix that is not made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,53 @@ fault below held for the plan as it then stood; the fix is what the design does 
        about 6 uA to the tail while the gate is low, so the pull-up is no longer a fixed
        160 nA. Highest VOUT during start-up is 1.216 V at fast and 10 uA.
      - ``startup_peak`` (own row, 1.35 V, 10 uA and 1 mA, every corner)
+   * - 13
+     - The boost loop was sized as if node X were a virtual ground. The detector's own time
+       constant (65 ns measured) makes it an integrator times a lag with r = 1 + A_I CB / Cm; the
+       sink (r = 7.2) crosses near 10 MHz with about 44 degrees before any mirror pole, which is
+       where one mismatch sample of 30 rang and collapsed VOUT.
+     - fatal
+     - The ``boost_loop`` bench now measures the loop while a path conducts, at 0.1 and 5 mA and
+       three conduction levels a path, every corner. The second pass keeps r near 7 on the sink
+       and moves no margin with Cm. **Not met:** at typical and 5 mA the sink path gives
+       -11.5 degrees and -2.4 dB; the detector pole (5 to 10 MHz) and the DP and A mirror poles
+       take 80 to 90 degrees at the 10 to 17 MHz crossing. Listed as open.
+     - ``boost_pm``, ``boost_gm`` (own rows, open); ``step_up_mismatch``,
+       ``step_down_mismatch`` at every corner
+   * - 14
+     - Gating each path on the sign of the error arms the first path 60 to 85 ns late, which fails
+       the step at typical; a hold-off of fixed length either blocks the next edge of a train or
+       ends before a 1.5 us recovery.
+     - fatal
+     - Both paths stay armed at rest and nothing gates them on the error's sign. **Not built:**
+       the block of the opposite path after a path has fired (slow copy of VOUT and a fast
+       comparator). In some mismatch samples the source fires on the recovery from a dip.
+     - ``step_rebound_up``, ``step_rebound_down``, settling rows, ``train_dev``,
+       ``boost_charge_match`` (open), ``startup_peak``
+   * - 15
+     - Capping the source gain near the sink's pushes the overshoot at ss and 105 C to about
+       170 mV, because about 118 mV passes before the late source path conducts.
+     - serious
+     - The source gain was halved to 16 and the overshoot at ss and 105 C rose from 145.5 mV to
+       203.0 mV, as the case predicts. The late start (MCP has 30 mV of VSD at rest there) is
+       **not removed yet**. Listed as open.
+     - ``step_down_slow_hot``, ``step_down_fast_hot_low`` (own rows, open); ``boost`` block bench
+       charge per edge
+   * - 16
+     - Nothing bounded where the boost parks the gate; at 77 nA of tail the amplifier moves the gate
+       17.5 mV/us, so a gate parked at 1.4 to 1.75 V takes 13 to 33 us to come back, and a train
+       at 1 us period ratchets VOUT to 0 V.
+     - serious
+     - Replicas of the pass device shut the source once the gate passes about 8 uA of pass current
+       and the sink once the pass current passes full load. VOUT no longer falls to 0 V in the
+       train, but it still sags 241.8 mV at typical and 309.0 mV at slow. Listed as open.
+     - ``train_dev``, ``train_end`` at every corner and over 30 samples at fast
+   * - 17
+     - Meeting a 10 % sigma of the sink ratio by area alone puts about 240 fF on node A and its pole
+       at 8 to 33 MHz, at or below the boost crossing.
+     - serious
+     - The output diodes are 1u/1u in strong inversion at the peak current with seven (sink) and
+       eight (source) such fingers, by estimate about 40 fF of gate on A (not measured). Sigma over mean of the charge gain over 30
+       samples at typical: sink 8.9 %, source 18.6 % (open).
+     - ``boost_sink_spread``, ``boost_source_spread``; ``static_fast_cold`` (every sample now
+       regulates)

@@ -5,12 +5,13 @@ set cases_dir [file join $root tests cases benches]
 set figures {
     reg {vout_err_mv}
     iq {iq_ua}
-    step {undershoot_mv overshoot_mv rebound_up_mv rebound_down_mv}
+    step {undershoot_mv overshoot_mv rebound_up_mv rebound_down_mv settle_up_us settle_down_us}
     static {verr_mv}
     dropout {vout_v error_mv}
     psrr {psrr_1k_db psrr_100k_db}
     startup {vout_err_mv ibias_na vout_peak_v}
     startup_peak {vout_peak_v}
+    train {dev_mv end_err_mv}
 }
 
 # BASE COPY
@@ -31,9 +32,10 @@ if {$netlist_status} {
 # One copy a stand-in. signoff runs at most 3 decks at once, and every deck sets
 # one ngspice thread. temp=27 keeps the rows' own temperatures out. static runs on
 # its own, because --samples applies to every deck of a call and takes no fewer
-# than 2, of which the first is read.
+# than 2, of which the first is read. The other decks run with --samples 0, which
+# leaves out the mismatch rows of step and train.
 proc simulate {copy bench out} {
-    set samples [expr {$bench eq "static" ? "--samples 2" : ""}]
+    set samples [expr {$bench eq "static" ? "--samples 2" : "--samples 0"}]
     set status [catch {
         exec sh -c "cd '$copy' && signoff sim signoff/mekvo.toml $bench --corner typ --at temp=27 $samples -j 3 --out $out" 2>@1
     } output]
@@ -147,6 +149,26 @@ foreach standin {step_first step_second} {
     expect ${standin}_rebound_down $standin step "" rebound_down_mv 15 0.1
 }
 
+# SETTLING, BOTH EDGES IN BOTH ORDERS
+# each edge enters the band once before it settles
+foreach {standin up down} {settle_first 3 7 settle_second 7 3} {
+    run_standin $standin {step}
+    expect ${standin}_up $standin step "" settle_up_us $up 0.02
+    expect ${standin}_down $standin step "" settle_down_us $down 0.02
+}
+
+# SETTLING INSIDE THE BAND
+run_standin settle_none {step}
+expect settle_none_up settle_none step "" settle_up_us 0 0.02
+expect settle_none_down settle_none step "" settle_down_us 0 0.02
+
+# LOAD TRAIN, WORST EDGE AND END ERROR IN BOTH SENSES
+foreach {standin end_error} {train_rise 10 train_fall -15} {
+    run_standin $standin {train}
+    expect ${standin}_dev $standin train "" dev_mv 80 0.1
+    expect ${standin}_end_err $standin train "" end_err_mv $end_error 0.1
+}
+
 # START-UP, OVERSHOOTS IN BOTH ORDERS
 foreach standin {startup_first startup_second} {
     run_standin $standin {startup startup_peak}
@@ -159,9 +181,9 @@ foreach standin {startup_first startup_second} {
 
 # BIAS MONITOR AT ZERO
 # startup prints as measured, so its bias reads zero there
-run_standin bias_off {reg iq step static dropout psrr startup}
+run_standin bias_off {reg iq step static dropout psrr startup train}
 expect_none bias_off_reg bias_off reg $loads
-foreach bench {iq step static dropout psrr} {
+foreach bench {iq step static dropout psrr train} {
     expect_none bias_off_$bench bias_off $bench
 }
 expect bias_off_startup_ibias bias_off startup "" ibias_na 0 1
@@ -170,9 +192,9 @@ expect bias_off_startup_vout_err bias_off startup "" vout_err_mv -2.5 0.05
 # VOUT 40 MV OFF
 # static keeps its figure inside 100 mV, and dropout is gated by bias and ripple alone
 foreach {standin offset} {vout_low -40 vout_high 40} {
-    run_standin $standin {reg iq step static dropout psrr}
+    run_standin $standin {reg iq step static dropout psrr train}
     expect_none ${standin}_reg $standin reg $loads
-    foreach bench {iq step psrr} {
+    foreach bench {iq step psrr train} {
         expect_none ${standin}_$bench $standin $bench
     }
     expect ${standin}_static $standin static "" verr_mv $offset 0.1
@@ -187,17 +209,17 @@ expect vout_sag_dropout_vout vout_sag dropout "" vout_v 1.05 0.0002
 expect vout_sag_dropout_error vout_sag dropout "" error_mv -150 0.1
 
 # RIPPLE BEFORE THE EVENT
-run_standin ripple {reg iq step static dropout}
+run_standin ripple {reg iq step static dropout train}
 expect_none ripple_reg ripple reg $loads
-foreach bench {iq step static dropout} {
+foreach bench {iq step static dropout train} {
     expect_none ripple_$bench ripple $bench
 }
 
 # FLOATING VOUT
 # dropout and startup print as measured, so their figures must show the fault
-run_standin floating {reg iq step static dropout psrr startup startup_peak}
+run_standin floating {reg iq step static dropout psrr startup startup_peak train}
 expect_none floating_reg floating reg $loads
-foreach bench {iq step static psrr} {
+foreach bench {iq step static psrr train} {
     expect_none floating_$bench floating $bench
 }
 expect floating_dropout floating dropout "" vout_v 0 0.001

@@ -49,10 +49,6 @@ C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R4 w=1e-6 l=38e-6 model=rhigh body=VSS 
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l23 sig_type=std_logic lab=NR3}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {series segment} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -430 0 1 {name=l25 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 800 -370 0 1 {name=l26 sig_type=std_logic lab=VIN}
-T {PBIAS follows VIN on ramps and ripple} 740 -350 0 0 0.2 0.2 {}
 T {NBIAS REFERENCE} 1200 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l27 sig_type=std_logic lab=NBIAS}

@@ -30,9 +30,15 @@ gate driver copies the INN side (with a cascode), and the pull-up copies the INP
 a PMOS mirror. A 1/286 copy of the pass device adds its current, capped near 6 uA, to the
 pair's 77 nA tail, so the crossover rises from 34 kHz at 10 uA to 454 kHz at 1 mA at typical
 (`loop` bench, run below). That gives at least 48 dB of PSRR at 1 kHz without a second
-integrator. Cm (2.9 pF) across the pass device is the only compensation capacitor. The boost couples VOUT through CB (4 pF) into a class-AB
-common-gate pair. Behind a dead band of one bias unit it sinks current from DRV when VOUT
-falls, and behind two units it sources current into DRV when VOUT rises.
+integrator. Cm (2.9 pF) across the pass device is the only compensation capacitor.
+
+The boost couples VOUT through CB (4 pF) into a class-AB common-gate pair. Behind a dead band
+of one bias unit it sinks current from DRV when VOUT falls (gain 7), and behind two units it
+sources current into DRV when VOUT rises (gain 16). Both output mirrors use 1u/1u devices, in
+strong inversion at the peak current, so their ratios do not hang on the VT of a small diode.
+Two replicas of the pass device bound its reach: the source output is shut once the gate passes
+the level of about 8 uA of pass current, and the sink output once the pass current passes full
+load. The boost does not yet hold every rule of its plan (see below).
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
@@ -43,18 +49,20 @@ falls, and behind two units it sources current into DRV when VOUT rises.
 
 ## Results
 
-Figures from `signoff run signoff/mekvo.toml` on the schematic netlists (no layout is drawn
-yet). Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, wcs), fast (ff, 1.98 V, 105 C,
-bcs).
+Figures from one `signoff run signoff/mekvo.toml` on the schematic netlists of this revision (no
+layout is drawn into the regulator yet, so no figure below comes from an extracted layout).
+Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, wcs), fast (ff, 1.98 V, 105 C, bcs).
+The verdict is SIGNOFF OPEN: every locked row that is built is met, and every row that is not met
+is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
 | VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -3.1 / -4.2 mV | -4.2 mV (typical, 5 mA) |
-| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 3.83 uA | typical only |
-| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 62.5 / 63.8 / 66.8 deg | 53.6 deg (fast, 10 uA) |
-| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 107.5 mV | 116.7 mV (fast) |
-| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 103.7 mV | 129.0 mV (fast) |
-| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -15.2 to 7.6 mV | -15.3 mV (fast) |
+| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 4.91 uA | typical only |
+| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 61.9 / 63.4 / 66.6 deg | 52.8 deg (fast, 10 uA) |
+| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 109.4 mV | 123.1 mV (fast) |
+| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 133.2 mV | 144.1 mV (fast) |
+| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -17.1 to 10.2 mV | -17.1 mV (typical) |
 | VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1960 V (slow, 105 C) |
 | PSRR at 1 kHz, 1 mA | at least 45 dB | 49.9 dB | 48.0 dB (slow) |
 | PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.9 dB, unmet** | 10.7 dB (slow) |
@@ -66,25 +74,36 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| Rebound after the rising edge | at most 150 mV | 0.0 mV | 0.001 mV (fast) |
-| Rebound after the falling edge | at most 150 mV | 12.0 mV | 98.6 mV (fast) |
+| Rebound after the rising / falling edge | at most 150 mV | 0.1 / 8.9 mV | 30.2 mV (fast, falling) |
+| Settling to 10 mV after the rising / falling edge | at most 10 us | 1.10 / 0.70 us | 3.09 us (fast, falling) |
+| Undershoot over 30 samples, every corner | at most 150 mV | | 144.0 mV (fast, sample 10) |
+| Overshoot over 30 samples, every corner | at most 150 mV | | **164.7 mV (fast, sample 22), unmet** |
+| Train of 20 edges at 1 us, peak deviation | at most 150 mV | **238.2 mV, unmet** | **311.3 mV (slow)**, 138.3 mV at fast |
+| Train, VOUT error after 20 us of rest | within 25 mV | -2.2 mV | -2.2 mV (typical) |
+| Train over 30 samples at fast, peak deviation / end error | 150 mV / 25 mV | fast only | **227.3 mV (sample 27), unmet** / -11.6 mV |
+| Boost loop while conducting, phase / gain margin | at least 30 deg / 10 dB | **-11.5 deg / -2.4 dB at 5 mA, unmet** | **-17.6 deg / -3.4 dB (fast, 5 mA)** |
+| Boost charge, source over sink, mean +/- 3 sigma | 0.88 to 1.12 | **-59 to 69, unmet** | typical only |
+| Boost charge gain sigma over mean, sink / source | at most 10 % | 8.8 % / **23.0 %, unmet** | typical only |
 | VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1961 V (slow, -40 C) |
-| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.211 / 1.197 V | 1.216 V (fast, 10 uA) |
+| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.213 / 1.197 V | 1.257 V (fast, 1 mA) |
 | VOUT error at ff and -40 C, three loads | within 25 mV | fast only | -4.2 mV (5 mA) |
-| Undershoot at ff and -40 C | at most 150 mV | fast only | 110.5 mV |
-| Undershoot at ss and 105 C | at most 150 mV | slow only | 129.5 mV |
-| Overshoot at ss and 105 C | at most 150 mV | slow only | 145.5 mV |
-| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | **unmet: 9 of 30 samples ring** |
+| Undershoot at ff and -40 C | at most 150 mV | fast only | 116.6 mV |
+| Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | 135.7 / **203.8 mV, unmet** |
+| Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | **160.2 mV, unmet** |
+| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | -11.4 mV (sample 5) |
 
-A rebound of 0.0 mV means that VOUT came back to its settled value from below without
-crossing it.
+The boost of this revision trades the old boost's collapse under mismatch (sample 2 at typical
+fell 1155 mV) and its train ratchet (VOUT to 0 V) for a late source path when hot. The boost
+loop has no margin while a path conducts at 5 mA. `doc/design_notes.md` (Boost, Crossings) gives
+the causes and the attempts, and `doc/design_review.rst` the review rows.
 
-Block benches, from `make blocks` (schematic, typical unless noted):
+Block benches (schematic, nominal devices, typical unless noted; `make blocks` for the three
+corners):
 
 | Block | Figure |
 |---|---|
 | ldo_bias | branch current 254.8 nA (slow 133.4, fast 528.5), own supply 0.76 uA |
-| ldo_boost | own supply 571 nA (slow 294, fast 1033), net idle current into DRV 0.003 nA (fast 2.6 nA), charge gain 17.9 pF falling and 45.1 pF rising (slow 20.2 and 55.5, fast 13.1 and 21.8), 0.00007 pF for a 5 mV step, decay 65 ns (slow 78, fast 56) |
+| ldo_boost | own supply 3.95 uA with DRV held at 0.8 V, where the source-bound replica conducts (slow 1.08, fast 9.30); net idle current into DRV 0.0005 nA (fast 0.30 nA); charge gain 17.4 pF falling and 20.9 pF rising at 100 mV in 100 ns (slow 20.2 and 26.8, fast 12.4 and 9.4); 0.00001 pF for a 5 mV step; decay 67 ns (slow 79, fast 58) |
 | ldo_pass | 630 um / 0.45 um, 63 fingers; gate at 0.71 V for 5 mA; 145 mV of VSD at 6.5 mA (382 mV at slow); leakage 298 nA at fast |
 | ldo_divider | 597 kOhm, ratio 0.5 within 0.5 ppm, 150 fF at FB |
 | mismatch, 30 samples | sigma of VT: pair 20u/2u 0.78 mV, NMOS mirror 6u/6u 2.05 mV, PMOS mirror 10u/5u 1.08 mV, source 1u/4u 3.26 mV; divider segment 0.49 %, divider at VOUT 1.27 mV |
@@ -102,15 +121,18 @@ Tools the project needs:
 - `signoff`, the sign-off command installed on the machine. Only SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - xschem, ngspice 45, and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+- KLayout (batch mode) for `layout/rules.drc`, our own LU.b and wide-metal spacing check, and
+  Magic, which draws the test cases of that check.
 - Tcl 8.6 with tcllib, make and patch (installed by `.ci/run`).
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `xschem/` | the leaf cells, with `gen/ldo_divider.tcl`, which types out `ldo_divider.sch` |
+| `xschem/` | the leaf cells; `gen/ldo_divider.tcl` and `gen/ldo_boost.tcl` type out `ldo_divider.sch` and `ldo_boost.sch` |
 | `src/` | `ldo_open.spice` (DRV and GATE apart) and `ldo.spice` (joined) |
-| `bench/` | the regulator's decks, `loop_margin.tcl`, and the block benches in `blocks/` |
+| `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, and the block benches in `blocks/` |
+| `layout/` | `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |
 | `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, and `pending` |
 | `tests/` | the project's own tests and their inputs in `cases/` |
 | `doc/` | `design_review.rst` and `design_notes.md` |

@@ -34,6 +34,59 @@ schematic simulations in ngspice; the run is named with each.
 
 ## Boost
 
+The entries below come from the boost's second design pass. Unless a ``signoff`` run is named, the
+figures come from one-off ngspice decks on the schematic (the kit's corner models, nominal devices or
+the named mismatch sample, not committed), with the same sources, decap and load as the
+``step`` and ``train`` benches.
+
+- **The tiny output diodes made the boost collapse under mismatch.** Sample 2 of 30 at typical fell to
+  1155 mV of undershoot. Both output mirrors now use 1u/1u diodes and fingers (MNA with seven MON
+  fingers, MPB with eight MOP fingers), in strong inversion at the peak current. Sample 2 now gives
+  128 mV and 123 mV, and every sample at ff and -40 C regulates (``static_fast_cold``, worst
+  -10.6 mV, ``signoff run``). Keeping the old 0.4u/0.45u source diode with the new sink mirror still
+  collapsed sample 2 (1169 mV), so both mirrors had to change.
+- **The source gain of 32 ratcheted the gate up under a train.** The source gain is now 16 (MNM 2:1,
+  MOP eight fingers). Reach bounds were added: a 1/8 replica of the pass device against four bias
+  units shuts the source output (MCL pulls B to VIN) once the gate passes the level of about 8 uA of
+  pass current, and a 1/2100 replica shuts the sink output (MCL2 pulls A low) above full load. VOUT no
+  longer falls to 0 V in the train, but it still sags (241.8 mV at typical, 309.0 mV at slow,
+  131.4 mV at fast, ``signoff run``). The gate ends each light phase at the source bound (1.34 V at
+  typical against 1.18 V for 0.1 mA), so every rising edge has a larger swing to make.
+- **The boost is a fast loop with no margin at heavy load.** The ``boost_loop`` bench holds the gate at
+  its free DC level and draws a DC current through X in place of the edge's coupled current. At typical
+  and 5 mA the sink path gives -11.5 degrees and -2.4 dB, crossing at 10 to 17 MHz, and the source path
+  16 to 17 degrees and 6 dB. An AC run of the boost alone with 2 uA through X put about 87 degrees of lag
+  at 10 MHz on top of the differentiator: the detector's pole (5 to 10 MHz, set by the coupled current
+  and CB) and the DP and A mirror poles (about 15 MHz and above).
+- **The overshoot at ss and 105 C grew to 203 mV.** MCP has only 30 mV of VSD at rest there (X at
+  0.499 V, DN at 0.469 V), so the source path starts late, and the 1u/1u source mirror gives less
+  current at its start than the old 0.4u/0.45u one (173 mV with the old gain of 32).
+
+Attempts on the open boost rows (``step_down_slow_hot``, ``step_down_mismatch``, ``train_dev``,
+``boost_pm``, ``boost_gm``):
+
+1. Separate detectors for the two paths, each with its own 4 pF coupling capacitor, a rest current of
+   2 to 6 bias units, a dead band of 1.5 times the rest current and a sensed gate drive on each side.
+   Steps at typical, slow and fast were 103/115, 101/102 and 114/141 mV and the train met 150 mV at
+   typical, but the train gave 221 to 410 mV at slow, the start-up peak at fast and 10 uA rose to
+   1.48 to 1.53 V, the rebound after the falling edge reached 197 to 259 mV, and the quiescent current
+   rose to 8.7 to 9.9 uA. Dropped.
+2. A direct source bound, the source mirror fed from a replica diode of the pass device instead of VIN.
+   It starved the source path (overshoot 400 mV at slow). Dropped.
+3. Lower gains for margin (sink 3 to 6, source 5 to 9, first topology): the phase margin at 5 mA stayed
+   between -12 and 26 degrees, while the steps at fast grew to 153 to 203 mV.
+4. Faster nodes: a 0.6u/2.2u diode at A made the lag at 6.3 MHz worse (-155 against -149 degrees);
+   three and six times the G drive gain and four times the VGN bias lifted the detector pole but left
+   the phase at 10 MHz between -172 and -179 degrees.
+5. For ss and 105 C: 10 to 20 MOP fingers, 0.5u to 0.7u source diodes, a narrower MCP and a twice as
+   wide MDN gave 163 to 253 mV there, and every one that helped made the train worse (up to 1195 mV
+   with 16 or more fingers).
+6. For the train: the source bound at 8 and 12 units instead of 4 gave 224 and 215 mV at typical.
+
+What is left needs the parts the boost rules ask for and this pass did not build: the block of the
+opposite path after a path has fired, a detector that starts without X travelling first, and mirror
+nodes fast enough for a crossing near 10 MHz.
+
 - **Full boost gain rang.** The first cut (output gain 50 and 70, CB 2 pF, 38 pF of charge
   gain) held a relaxation cycle between 1.35 and 1.68 V at 1 mA at typical. Each edge moved
   the gate rail to rail and the delayed opposite output answered the overshoot.
@@ -47,7 +100,7 @@ schematic simulations in ngspice; the run is named with each.
   output 16 fingers instead of 26, which gives 145.5 mV. More coupling (CB 6 or 8 pF), a
   stronger source output or a higher rising gain rang at ff and -40 C; narrower or shorter
   copies lost MCP's headroom or let drain-induced barrier lowering eat the dead band.
-- **Some mismatch samples ring at ff and -40 C (open).** With the nominal devices every corner
+- **Some mismatch samples rang at ff and -40 C (fixed by the 1u/1u output mirrors above).** With the nominal devices every corner
   and crossing regulates, but 9 of 30 mismatch samples at ff and -40 C ring between the sink
   and the source during start-up and VOUT collapses near 0.13 V (``static_fast_cold``). Sample
   2 of that run, rerun outside signoff from a regulated operating point with the 0.1 to 5 mA
@@ -62,8 +115,8 @@ schematic simulations in ngspice; the run is named with each.
   fingers and MON 28 (same gain, a quarter of the variance) collapsed even with nominal
   devices, as node A became slower; (2) MON 6 fingers (gain 6) gave 113.8 mV nominal but sample
   2 still collapsed; (3) MNA 2 fingers and MON 14 gave 132.8 mV nominal and sample 2 still
-  collapsed. The sink mirror needs a ratio that does not depend on a tiny diode's VT without
-  slowing node A, which is redesign work for the corner and mismatch pass; the row stays open.
+  collapsed. The sink mirror needed a ratio that does not depend on a tiny diode's VT without
+  slowing node A.
 - **A larger standing current made the boost latch.** With the sensing pair at 500 nA, node X
   rose after a VOUT rise and stayed there, the source path held the gate up and VOUT
   collapsed.
@@ -89,13 +142,40 @@ schematic simulations in ngspice; the run is named with each.
 - **On sg13_hv devices ng divides w.** ``w`` is the total width, so fingers are written as
   ``w`` = finger width times ``ng``.
 
+## Crossings
+
+Each block's shortest bench and the ``reg`` and ``step`` decks were run once at the crossings of the
+specification's ranges, outside CI, on the schematic with the boost described above (one-off decks with
+the kit's corner models, nominal devices).
+
+| Crossing | Bias branch | Boost idle into DRV, charge gain falling / rising | VOUT error 10 uA / 5 mA | Step under / over |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V (slow and cold) | 133.4 nA | 0.000 nA, 20.2 / 26.9 pF | -1.5 / -3.9 mV | 110.5 / 136.3 mV |
+| ff, 105 C, 1.62 V (fast and hot, low supply) | 522.8 nA | 0.232 nA, 11.9 / 6.6 pF | -1.1 / -2.8 mV | 127.1 / **157.6 mV** |
+| ff, -40 C, 1.98 V (fast and cold, high supply) | 232.7 nA | 0.000 nA, 15.7 / 30.4 pF | -2.1 / -4.2 mV | 114.8 / 101.4 mV |
+| ss with bcs passives, -40 C, 1.62 V | 227.7 nA | 0.000 nA, 14.9 / 16.8 pF | -1.4 / -3.0 mV | 115.6 / 125.2 mV |
+| ff with wcs passives, 105 C, 1.98 V | 309.2 nA | 0.196 nA, 17.5 / 15.4 pF | -1.8 / -5.2 mV | 129.1 / **167.5 mV** |
+
+- The divider held its ratio within 0.48 ppm at every crossing, and the pass device gave 5 mA with the
+  gate at 0.43 V at ss and -40 C.
+- **The overshoot misses 150 mV when hot at ff.** The rising side's charge gain falls to 6.6 pF at ff,
+  105 C and 1.62 V, for the same late start of MCP as at ss and 105 C. The case is kept as the own row
+  ``step_down_fast_hot_low``. The ff case with wcs passives cannot be written as a row of this
+  configuration, because its passives' corner belongs to the corner itself, so it is listed in
+  ``signoff/pending``.
+
 ## Bias
 
 - **The fast/slow spread was 2.18 and 0.51.** M1 at 4u/2u sat in moderate inversion. At 16u/2u
   (and 128u/2u for M2) the spread is 2.07 and 0.52, close to what rhigh alone gives.
 - **The core started without its start-up.** On a 10 us ramp PBIAS lagged VIN, the mirror
   conducted and the current built up, so a stuck-bias test had nothing to catch. A 0.6 pF
-  capacitor from PBIAS to VIN holds the zero state; 0.2 pF was not enough.
+  capacitor (C1) from PBIAS to VIN was added to hold the zero state.
+- **C1 was then removed, having no design reason of its own.** Measured with and without it
+  (``psrr`` at typ, slow and fast, ``startup`` at slow and fast, one-off decks on the schematic),
+  PSRR moved by under 0.01 dB at 1 kHz and at 100 kHz and VOUT after the ramp by under 3 mV of
+  peak. With the start-up removed and without C1, the ``iq`` bench at typ finds the bias stuck at
+  67 pA on the usual 10 us ramp, so the stuck-bias test needs no other condition.
 
 ## Benches and tools
 
