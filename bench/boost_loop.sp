@@ -60,6 +60,13 @@ if abs(vo - 1.2) > 0.025
   quit 0
 end
 
+* Below 1 uA into DRV the path sits in its dead band and the loop is the resting one, which
+* must not pass for a conducting path's margin.
+if abs(boost_ua) < 1
+  echo "no figure: the path does not conduct at this coupled current"
+  quit 0
+end
+
 * Two operating points come first, so ngspice names the two AC plots ac2 and ac3.
 ac dec 40 10m 1g
 alter vprobe acmag=0

@@ -47,26 +47,26 @@ a fix that is not made yet says so.
        19 kHz; at fast and 105 C the margin falls to 16 to 47 degrees.
      - fatal
      - The boost's outputs sit behind a dead band of one bias unit, so its small-signal gain
-       at rest is near zero (0.00007 pF of charge gain for a 5 mV step against 17.9 pF falling
-       and 45.1 pF rising at 100 mV, typical). Lowest phase margin 53.6 degrees at fast and
+       at rest is near zero (0.00001 pF of charge gain for a 5 mV step against 17.4 pF falling
+       and 20.9 pF rising at 100 mV, typical). Lowest phase margin 52.8 degrees at fast and
        10 uA.
      - ``pm`` at every corner with the boost in; ``boost`` block bench ``qgain_small_pf``
    * - 5
      - The boost was sized for 10 mV/ns, but within the limit VOUT moves under 1 mV/ns, so it
        gives only 7 to 15 uA; by charge the fast corner deviates 150 to 240 mV.
      - serious
-     - Sized by charge, with a sensed gate drive on the falling side: 17.9 pF falling and
-       45.1 pF rising at 100 mV in 100 ns at typical (13.1 and 21.8 pF at fast). Undershoot
-       107.5 mV and overshoot 103.7 mV at typical; worst 129.5 mV and 145.5 mV at ss and
-       105 C.
+     - Sized by charge, with a sensed gate drive on the falling side: 17.4 pF falling and
+       20.9 pF rising at 100 mV in 100 ns at typical (12.4 and 9.4 pF at fast). Undershoot
+       109.4 mV and overshoot 133.2 mV at typical, 123.1 and 144.1 mV at fast. At ss and 105 C
+       the overshoot is 203.8 mV (open, row 20).
      - ``step_up``, ``step_down`` at every corner; ``step_up_slow_hot``,
        ``step_down_slow_hot``, ``step_up_fast_cold`` (own rows)
    * - 6
      - A boost current held for microseconds is integrated on the gate and drives VOUT past
        its target the other way; the step rows would not see the rebound.
      - serious
-     - The boost output follows the coupled current and decays in 65 ns at typical (78 ns at slow); the
-       step bench prints the rebound after each edge, at most 98.6 mV (fast, after the falling
+     - The boost output follows the coupled current and decays in 67 ns at typical (79 ns at slow); the
+       step bench prints the rebound after each edge, at most 30.2 mV (fast, after the falling
        edge).
      - ``step_rebound_up``, ``step_rebound_down`` (own rows, 150 mV)
    * - 7
@@ -74,9 +74,9 @@ a fix that is not made yet says so.
        current; mirror mismatch moves GATE to a rail in some samples.
      - serious
      - The dead band holds both boost outputs off at rest; the net idle current into DRV is
-       0.003 nA at typical and 2.6 nA at fast. Some mismatch samples at ff and -40 C ring
-       between the sink and the source during start-up; that row is open.
-     - ``static_err`` mismatch run; ``static_fast_cold`` (own row, open); ``boost`` block
+       0.0005 nA at typical and 0.30 nA at fast. With the 1u/1u output mirrors every mismatch
+       sample at ff and -40 C regulates (worst -11.4 mV).
+     - ``static_err`` mismatch run; ``static_fast_cold`` (own row); ``boost`` block
        bench ``idle_na``
    * - 8
      - The static budget summed to 24.4 mV against 25 mV while 30 samples scatter the 3 sigma
@@ -112,7 +112,7 @@ a fix that is not made yet says so.
      - serious
      - The driver's pull-up is a copy of the pair's current, and the pass copy adds up to
        about 6 uA to the tail while the gate is low, so the pull-up is no longer a fixed
-       160 nA. Highest VOUT during start-up is 1.216 V at fast and 10 uA.
+       160 nA. Highest VOUT during start-up is 1.257 V at fast and 1 mA.
      - ``startup_peak`` (own row, 1.35 V, 10 uA and 1 mA, every corner)
    * - 13
      - The boost loop was sized as if node X were a virtual ground. The detector's own time
@@ -164,3 +164,81 @@ a fix that is not made yet says so.
        samples at typical: sink 8.9 %, source 18.6 % (open).
      - ``boost_sink_spread``, ``boost_source_spread``; ``static_fast_cold`` (every sample now
        regulates)
+   * - 18
+     - The sink path is unstable while it conducts near full load: at 5 mA and 0.5 to 7 uA of coupled
+       current the reviewer's replica gave -1.1 to -3.4 dB and -12 to +13 degrees at every corner,
+       and -0.2 dB at 1 mA. r is 10.2 for the sink and 20.6 for the source (peak lag 55 and 65
+       degrees), and the 1u/1u mirrors moved A's pole from 75 to 188 MHz down to 27 to 56 MHz at onset
+       to half conduction.
+     - fatal
+     - Not fixed. Lower gains kept the margin negative at 5 mA and broke the step rows (design notes,
+       attempts 3 and 4). The bench now also runs at 1 mA.
+     - ``boost_pm``, ``boost_gm`` at 0.1, 1 and 5 mA, every corner (open)
+   * - 19
+     - The paths' charge gains are oversized and unequal (A_I CB of 28 pF sink and 64 pF source against
+       a cap near 18 pF; source over sink 2.1 to 2.6 at 3 uA), so every light phase of the train throws
+       the gate to 1.35 V and VOUT walks down about 15 mV a cycle. Halving the source gain flips the
+       drift to +152 mV.
+     - fatal
+     - Not fixed: the charge must be matched on the edge itself, after the late starts (row 20) are
+       removed.
+     - ``train_dev``, ``train_dev_mismatch``, ``boost_charge_match`` (open)
+   * - 20
+     - Both paths start late, the source latest: with MCP's gate on VSS, X idles 90 to 120 mV below
+       MCP's conduction while MCN has the sensed gate G. The source reaches 1 uA only after VOUT has
+       risen 98 mV at typical and 129 mV at ss and 105 C, which gives 199 mV there and 160 mV at ff,
+       105 C and 1.62 V.
+     - fatal
+     - Not fixed. MCP's gate raised by a bias-unit drop across rhigh (0.11 to 0.30 V) starved the
+       sink's G stack and made both edges worse (305 to 457 mV of overshoot); a cascode under MCP
+       upset the detector's balance (one-off decks, design notes). The ff, 105 C, 1.62 V case is the
+       own row ``step_down_fast_hot_low``.
+     - ``step_down_slow_hot``, ``step_down_fast_hot_low``, ``step_down_mismatch`` (open)
+   * - 21
+     - The source path's charge spread is 18.3 % (sigma over mean, 30 samples, typical), dominated by
+       the weak-inversion 2:1 mirror MDN/MNM ahead of the dead band (-14.2 % and +11.9 % per sigma).
+     - fatal
+     - Not fixed: MDN and MNM must run in strong inversion or be degenerated with rhigh.
+     - ``boost_source_spread`` (open, 23.0 % in the signoff run)
+   * - 22
+     - The source fires on the 400 ns return of the block bench's dip (0.39 to 1.48 pC, 60 % of the
+       sink's own charge on average), and the bench reports the net charge, so a 12 % match at
+       3 sigma cannot be shown; in the closed loop the sink fires 0.36 pC (typical) to 0.79 pC (ss,
+       105 C) on the overshoot's recovery.
+     - serious
+     - The opposite-path block is not built (listed in ``signoff/pending``). The bench keeps the net
+       charge and says so; a split per output needs probes that a product netlist cannot carry.
+     - ``boost_charge_match`` (open)
+   * - 23
+     - The sink bound trips at 6.6 mA of pass current at slow, 13.4 mA at typical and above 28 mA at
+       fast, against about 7.5 mA, because MRJ follows the bias unit and MRK runs at VSD near VIN.
+     - serious
+     - Not fixed. A smaller MRJ (6u) tripped below full load at slow; a reference that does not
+       follow the bias unit is needed.
+     - One-off DRV sweep (review); the sink bound is not engaged at the 5 mA level at any corner
+   * - 24
+     - The source bound is a relay, slewed by MRI's 0.5 to 2 uA, so DRV runs 76 to 251 mV past its
+       threshold at typical, and at fast the threshold (20.4 uA of pass current) sits above the
+       10 uA load's pass current; the bound's own loop is local to DRV and never seen by the
+       DRV/GATE break.
+     - serious
+     - Not fixed. The gate stops at 1.34 V at typical in the train (row 19).
+     - ``train_dev`` (open)
+   * - 25
+     - The ``boost_loop`` bench could report the resting loop as a conducting one where the chosen
+       coupled current sits inside the dead band (onset 0.54 to 0.70 uA for the sink at fast), and it
+       had no point at 1 mA.
+     - serious
+     - The bench now prints no figure below 1 uA into DRV, and runs at 0.1, 1 and 5 mA; at 1 to 4 uA
+       every point conducts at every corner.
+     - ``boost_pm``, ``boost_gm``
+   * - 26
+     - The boost block bench holds DRV with an ideal source (its load capacitor does nothing and both
+       bounds are inactive there), and the bound branch draws 1.6 uA at the 10 uA load's gate level
+       against a 0.5 uA budget. The reviewer also asked whether the train's bias monitor reaches the
+       bias, which sits inside ``ldo_open``.
+     - minor
+     - Kept: the block bench measures charge into a fixed DRV on purpose. The quiescent current is
+       4.91 uA in all, within 10 uA. The monitor probes ``xdut.xcore.pbias``, the bias inside
+       ``ldo_open``, and the bias-off stand-in shows the train printing no figure.
+     - ``iq``; ``tests/benches.test.tcl`` (bias_off_train)
