@@ -5,7 +5,10 @@ set out [open [file join [file dirname [info script]] .. ldo_boost.sch] w]
 # name kind pins(d g s b, or plus minus body) size reason
 set devices {
     {"DETECTOR"}
-    {CB cmim {VOUT X} {w=51.6e-6 l=51.6e-6} "4 pF coupling, lower plate on X"}
+    {CB1 cmim {VOUT X} {w=25.8e-6 l=25.8e-6} "4 pF coupling in four units, the generator's largest is 30 um"}
+    {CB2 cmim {VOUT X} {w=25.8e-6 l=25.8e-6} "coupling unit"}
+    {CB3 cmim {VOUT X} {w=25.8e-6 l=25.8e-6} "coupling unit"}
+    {CB4 cmim {VOUT X} {w=25.8e-6 l=25.8e-6} "coupling unit"}
     {MCN nmos {DP G X VSS} {w=4u l=0.5u ng=2} "common gate for a falling VOUT, short for a fast G"}
     {MCP pmos {DN VSS X X} {w=32u l=2u ng=2} "common gate for a rising VOUT, own well keeps X low for headroom"}
     {MB1 pmos {s1 PBIAS VIN VIN} {w=1u l=4u ng=1} "unit, 4 in series give Iu/4 to the VGN stack"}
