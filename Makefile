@@ -1,16 +1,19 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+CORE_CELL ?= ldo_core
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := ldo_bias ldo_ea ldo_boost ldo_pass ldo_divider
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test blocks clean
+.PHONY: all netlist layout picture test blocks clean
 BLOCK_BENCHES := bias boost pass divider
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -21,8 +24,24 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/netlist) $*.sch > $(abspath build/netlist/$*.xschem.log) 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# Magic exits 0 after a script error, so its log is checked for the file written. The folder
+# is made anew, because generated cells left from an earlier run break the GDS write.
+layout: build/layout/$(CORE_CELL).gds
+
+build/layout/$(CORE_CELL).gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	CORE_CELL=$(CORE_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  < /dev/null > build/layout/$(CORE_CELL).log 2>&1
+	@grep -q '^wrote $@$$' build/layout/$(CORE_CELL).log && test -s $@ \
+	  || { tail -20 build/layout/$(CORE_CELL).log; echo "Magic did not write $@"; exit 1; }
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/$(CORE_CELL).gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # own tests, then every sign-off configuration; the open items are printed first
-test: netlist
+test: netlist layout
 	tclsh tests/run.tcl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

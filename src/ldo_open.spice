@@ -10,4 +10,6 @@ xdiv VOUT FB VSS ldo_divider
 xwgate GATE VSS cparasitic C=100f   ; gate bus across the pass array
 xwfb FB VSS cparasitic C=20f        ; divider tap to the pair
 xwbias PBIAS VSS cparasitic C=30f   ; bias line to the core
+xwroute GATE VSS cparasitic C=50f   ; gate route from the amplifier to the pass array
+xwdrv DRV VSS cparasitic C=20f      ; DRV route from the amplifier to the boost
 .ends ldo_open

@@ -67,7 +67,8 @@ proc run_log {standin bench {load ""}} {
     } else {
         set pattern typ_iload_${load}_*
     }
-    set runs [glob -nocomplain -type d -directory $folder $pattern]
+    # rows at another supply (a crossing row) add their own run folders, which are not the stand-in's
+    set runs [lsearch -all -inline -not [glob -nocomplain -type d -directory $folder $pattern] *_vdd_*]
     if {[llength $runs] != 1} {
         return ""
     }

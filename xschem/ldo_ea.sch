@@ -100,20 +100,20 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l55 lab=VCAS}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l57 lab=VSS}
 T {weak diode, VCAS near 1 V} 840 650 0 0 0.2 0.2 {}
-T {COMPENSATION AND WIRE LOADS} 0 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
+T {COMPENSATION} 0 780 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CM1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l58 lab=GATE}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l59 lab=VOUT}
-T {Cm 2.9 pF, splits gate and output poles} 40 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
+T {Cm 2.9 pF in four 22 um units, splits gate and output poles} 40 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CM2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 870 0 0 {name=l60 lab=GATE}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l61 lab=VSS}
-T {gate route to the pass array} 340 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l62 lab=DRV}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l63 lab=VSS}
-T {DRV to the boost} 640 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l64 lab=SENSE}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l65 lab=VSS}
-T {sense route from the pass array} 940 900 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l61 lab=VOUT}
+T {unit of Cm} 340 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CM3 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l62 lab=GATE}
+C {devices/lab_pin.sym} 600 930 0 0 {name=l63 lab=VOUT}
+T {unit of Cm} 640 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CM4 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l64 lab=GATE}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l65 lab=VOUT}
+T {unit of Cm} 940 900 0 0 0.2 0.2 {}

@@ -97,6 +97,23 @@ fell 1155 mV) and its train ratchet (VOUT to 0 V) for a late source path when ho
 loop has no margin while a path conducts at 5 mA. `doc/design_notes.md` (Boost, Crossings) gives
 the causes and the attempts, and `doc/design_review.rst` the review rows.
 
+## Core layout
+
+The core (`ldo_ea` with `ldo_boost`) is drawn by `layout/core.tcl` through Magic's device
+generators, with a common-centroid input pair in its own well, interdigitated mirrors with
+dummies, Cm and CB as 2 x 2 arrays of cap_cmim, and a substrate tie ring.
+`signoff run signoff/core.toml` passes DRC, LVS and extraction and the core's own row (VOUT
+error with the bias cell, pass device and divider around the extracted core: -3.3 mV typ,
+-3.2 mV slow, -2.9 mV fast). Area 21136 um2 (131.1 um by 160.1 um), from signoff. Our own rule
+script finds no LU.b or wide-metal spacing violation on it.
+
+![Core layout](doc/core_layout.png)
+
+The regulator's rows above are still judged on the schematic. The extracted core fails the step
+(1185 mV of undershoot at typ, VOUT near 0 V for several microseconds, one-off deck), because the
+boost's sensed-drive nodes cannot take real wiring capacitance; `doc/design_notes.md` (Layout)
+has the figures.
+
 Block benches (schematic, nominal devices, typical unless noted; `make blocks` for the three
 corners):
 
@@ -112,7 +129,8 @@ Open items are listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 
-`make` netlists the five leaf cells from xschem into `build/netlist`. `make test` is the test
+`make` netlists the five leaf cells from xschem into `build/netlist` and draws the core into
+`build/layout/ldo_core.gds`; `make picture` redraws `doc/core_layout.png`. `make test` is the test
 command: it runs the project's own tests (`tclsh tests/run.tcl`), prints the open items and then
 runs `signoff run` on every configuration in `signoff/`. `make blocks` runs the block benches.
 `.ci/run` installs the Debian packages it uses and runs `make test`.
@@ -130,9 +148,9 @@ Tools the project needs:
 | Path | Content |
 |---|---|
 | `xschem/` | the leaf cells; `gen/ldo_divider.tcl` and `gen/ldo_boost.tcl` type out `ldo_divider.sch` and `ldo_boost.sch` |
-| `src/` | `ldo_open.spice` (DRV and GATE apart) and `ldo.spice` (joined) |
+| `src/` | `ldo_open.spice` (DRV and GATE apart), `ldo.spice` (joined) and `ldo_core.spice` (the drawn core) |
 | `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, and the block benches in `blocks/` |
-| `layout/` | `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |
-| `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, and `pending` |
-| `tests/` | the project's own tests and their inputs in `cases/` |
+| `layout/` | `core.tcl` (the core's layout), `picture.py` (draws `doc/core_layout.png`) and `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |
+| `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, `core.toml` (the drawn core), and `pending` |
+| `tests/` | the project's own tests, their inputs in `cases/`, and the planted layout fault in `faults/` |
 | `doc/` | `design_review.rst` and `design_notes.md` |

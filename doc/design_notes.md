@@ -164,6 +164,23 @@ the kit's corner models, nominal devices).
   configuration, because its passives' corner belongs to the corner itself, so it is listed in
   ``signoff/pending``.
 
+## Layout
+
+- **The drawn core collapses on the load step.** With the extracted ``ldo_core`` (Magic, C only)
+  in place of the two schematic cells, one-off step decks gave 1185 mV of undershoot at typ and
+  1194 mV at fast: VOUT falls near 0 V and comes back in 7 to 14 us. Slow gave 169 mV and the
+  overshoot was 167 to 170 mV at every corner; the loop decks gave 51.6 degrees worst (fast,
+  10 uA). Removing the wiring capacitance of the sensed-drive nodes SP and G from the extracted
+  netlist brought the undershoot at typ to 140 mV, and keeping 15 % of it gave 196 mV, so the
+  boost's sensed gate drive cannot take real wiring. The overshoot grows with the wiring on B.
+  The regulator's rows stay on the schematic until the boost is redesigned, and the case is listed
+  in ``signoff/pending``.
+- **Removing the ring alone left LU.b met.** Every NMOS row has its own P+ tie strip, so the planted
+  layout fault leaves out the whole substrate tie drawing (ring and strips), the slip of a tap
+  procedure that draws nothing; the rule script then reports 51 LU.b violations.
+- **Magic's generator gave MRK (0.3u/0.45u) Metal1 pads that fail M1.d and M1.b.** It is drawn
+  without the generator's Via1 and led out on Metal1.
+
 ## Bias
 
 - **The fast/slow spread was 2.18 and 0.51.** M1 at 4u/2u sat in moderate inversion. At 16u/2u
