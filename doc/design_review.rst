@@ -58,7 +58,7 @@ a fix that is not made yet says so.
      - Sized by charge, with a sensed gate drive on the falling side: 17.4 pF falling and
        20.9 pF rising at 100 mV in 100 ns at typical (12.4 and 9.4 pF at fast). Undershoot
        109.4 mV and overshoot 133.2 mV at typical, 123.1 and 144.1 mV at fast. At ss and 105 C
-       the overshoot is 203.8 mV (open, row 20).
+       the overshoot is 203.9 mV (open, row 20).
      - ``step_up``, ``step_down`` at every corner; ``step_up_slow_hot``,
        ``step_down_slow_hot``, ``step_up_fast_cold`` (own rows)
    * - 6
@@ -75,7 +75,7 @@ a fix that is not made yet says so.
      - serious
      - The dead band holds both boost outputs off at rest; the net idle current into DRV is
        0.0005 nA at typical and 0.30 nA at fast. With the 1u/1u output mirrors every mismatch
-       sample at ff and -40 C regulates (worst -11.4 mV).
+       sample at ff and -40 C regulates (worst -11.7 mV).
      - ``static_err`` mismatch run; ``static_fast_cold`` (own row); ``boost`` block
        bench ``idle_na``
    * - 8
@@ -142,7 +142,7 @@ a fix that is not made yet says so.
        170 mV, because about 118 mV passes before the late source path conducts.
      - serious
      - The source gain was halved to 16 and the overshoot at ss and 105 C rose from 145.5 mV to
-       203.0 mV, as the case predicts. The late start (MCP has 30 mV of VSD at rest there) is
+       203.9 mV, as the case predicts. The late start (MCP has 30 mV of VSD at rest there) is
        **not removed yet**. Listed as open.
      - ``step_down_slow_hot``, ``step_down_fast_hot_low`` (own rows, open); ``boost`` block bench
        charge per edge
@@ -153,7 +153,7 @@ a fix that is not made yet says so.
      - serious
      - Replicas of the pass device shut the source once the gate passes about 8 uA of pass current
        and the sink once the pass current passes full load. VOUT no longer falls to 0 V in the
-       train, but it still sags 241.8 mV at typical and 309.0 mV at slow. Listed as open.
+       train, but it still sags 238.3 mV at typical and 311.0 mV at slow. Listed as open.
      - ``train_dev``, ``train_end`` at every corner and over 30 samples at fast
    * - 17
      - Meeting a 10 % sigma of the sink ratio by area alone puts about 240 fF on node A and its pole
@@ -161,7 +161,7 @@ a fix that is not made yet says so.
      - serious
      - The output diodes are 1u/1u in strong inversion at the peak current with seven (sink) and
        eight (source) such fingers, by estimate about 40 fF of gate on A (not measured). Sigma over mean of the charge gain over 30
-       samples at typical: sink 8.9 %, source 18.6 % (open).
+       samples at typical: sink 7.7 %, source 26.9 % (open).
      - ``boost_sink_spread``, ``boost_source_spread``; ``static_fast_cold`` (every sample now
        regulates)
    * - 18
@@ -199,7 +199,7 @@ a fix that is not made yet says so.
        the weak-inversion 2:1 mirror MDN/MNM ahead of the dead band (-14.2 % and +11.9 % per sigma).
      - fatal
      - Not fixed: MDN and MNM must run in strong inversion or be degenerated with rhigh.
-     - ``boost_source_spread`` (open, 23.0 % in the signoff run)
+     - ``boost_source_spread`` (open, 26.9 % in the signoff run)
    * - 22
      - The source fires on the 400 ns return of the block bench's dip (0.39 to 1.48 pC, 60 % of the
        sink's own charge on average), and the bench reports the net charge, so a 12 % match at

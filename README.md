@@ -59,12 +59,12 @@ is listed in `signoff/pending`.
 |---|---|---|---|
 | VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -3.1 / -4.2 mV | -4.2 mV (typical, 5 mA) |
 | Quiescent current at 10 uA | at most 20 uA (stretch 10) | 4.91 uA | typical only |
-| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 61.9 / 63.4 / 66.6 deg | 52.8 deg (fast, 10 uA) |
-| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 109.4 mV | 123.1 mV (fast) |
-| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 133.2 mV | 144.1 mV (fast) |
-| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | -17.1 to 10.2 mV | -17.1 mV (typical) |
+| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 62.0 / 63.4 / 66.6 deg | 52.9 deg (fast, 10 uA) |
+| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 109.5 mV | 123.2 mV (fast) |
+| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 133.2 mV | 144.2 mV (fast) |
+| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | | -17.0 to 9.7 mV over the corners (fast lowest) |
 | VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1960 V (slow, 105 C) |
-| PSRR at 1 kHz, 1 mA | at least 45 dB | 49.9 dB | 48.0 dB (slow) |
+| PSRR at 1 kHz, 1 mA | at least 45 dB | 49.8 dB | 48.0 dB (slow) |
 | PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.9 dB, unmet** | 10.7 dB (slow) |
 | VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -3.1 mV | -3.1 mV (typical) |
 | Bias branch after the ramp | at least 100 nA | 254.8 nA | 133.4 nA (slow) |
@@ -74,23 +74,23 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| Rebound after the rising / falling edge | at most 150 mV | 0.1 / 8.9 mV | 30.2 mV (fast, falling) |
+| Rebound after the rising / falling edge | at most 150 mV | 0.1 / 8.4 mV | 30.0 mV (fast, falling) |
 | Settling to 10 mV after the rising / falling edge | at most 10 us | 1.10 / 0.70 us | 3.09 us (fast, falling) |
-| Undershoot over 30 samples, every corner | at most 150 mV | | 144.0 mV (fast, sample 10) |
-| Overshoot over 30 samples, every corner | at most 150 mV | | **164.7 mV (fast, sample 22), unmet** |
-| Train of 20 edges at 1 us, peak deviation | at most 150 mV | **238.2 mV, unmet** | **311.3 mV (slow)**, 138.3 mV at fast |
+| Undershoot over 30 samples, every corner | at most 150 mV | | 147.0 mV (fast, sample 29) |
+| Overshoot over 30 samples, every corner | at most 150 mV | | **161.6 mV (fast, sample 30), unmet** |
+| Train of 20 edges at 1 us, peak deviation | at most 150 mV | **238.3 mV, unmet** | **311.0 mV (slow)**, 138.6 mV at fast |
 | Train, VOUT error after 20 us of rest | within 25 mV | -2.2 mV | -2.2 mV (typical) |
-| Train over 30 samples at fast, peak deviation / end error | 150 mV / 25 mV | fast only | **227.3 mV (sample 27), unmet** / -11.6 mV |
+| Train over 30 samples at fast, peak deviation / end error | 150 mV / 25 mV | fast only | **250.1 mV (sample 29), unmet** / -12.1 mV |
 | Boost loop while conducting, phase / gain margin | at least 30 deg / 10 dB | **-11.5 deg / -2.4 dB at 5 mA, unmet** | **-17.6 deg / -3.4 dB (fast, 5 mA)** |
-| Boost charge, source over sink, mean +/- 3 sigma | 0.88 to 1.12 | **-59 to 69, unmet** | typical only |
-| Boost charge gain sigma over mean, sink / source | at most 10 % | 8.8 % / **23.0 %, unmet** | typical only |
+| Boost charge, source over sink, mean +/- 3 sigma | 0.88 to 1.12 | **unmet** (an earlier run of this boost: -59 to 69 at typ); no value at slow in this run | every corner |
+| Boost charge gain sigma over mean, sink / source | at most 10 % | 7.7 % / **26.9 %, unmet** | typical only |
 | VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1961 V (slow, -40 C) |
 | Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.213 / 1.197 V | 1.257 V (fast, 1 mA) |
 | VOUT error at ff and -40 C, three loads | within 25 mV | fast only | -4.2 mV (5 mA) |
 | Undershoot at ff and -40 C | at most 150 mV | fast only | 116.6 mV |
-| Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | 135.7 / **203.8 mV, unmet** |
-| Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | **160.2 mV, unmet** |
-| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | -11.4 mV (sample 5) |
+| Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | 135.8 / **203.9 mV, unmet** |
+| Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | **160.4 mV, unmet** |
+| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | -11.7 mV (sample 17) |
 
 The boost of this revision trades the old boost's collapse under mismatch (sample 2 at typical
 fell 1155 mV) and its train ratchet (VOUT to 0 V) for a late source path when hot. The boost

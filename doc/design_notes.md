@@ -43,14 +43,14 @@ the named mismatch sample, not committed), with the same sources, decap and load
   1155 mV of undershoot. Both output mirrors now use 1u/1u diodes and fingers (MNA with seven MON
   fingers, MPB with eight MOP fingers), in strong inversion at the peak current. Sample 2 now gives
   128 mV and 123 mV, and every sample at ff and -40 C regulates (``static_fast_cold``, worst
-  -10.6 mV, ``signoff run``). Keeping the old 0.4u/0.45u source diode with the new sink mirror still
+  -11.7 mV, ``signoff run``). Keeping the old 0.4u/0.45u source diode with the new sink mirror still
   collapsed sample 2 (1169 mV), so both mirrors had to change.
 - **The source gain of 32 ratcheted the gate up under a train.** The source gain is now 16 (MNM 2:1,
   MOP eight fingers). Reach bounds were added: a 1/8 replica of the pass device against four bias
   units shuts the source output (MCL pulls B to VIN) once the gate passes the level of about 8 uA of
   pass current, and a 1/2100 replica shuts the sink output (MCL2 pulls A low) above full load. VOUT no
-  longer falls to 0 V in the train, but it still sags (241.8 mV at typical, 309.0 mV at slow,
-  131.4 mV at fast, ``signoff run``). The gate ends each light phase at the source bound (1.34 V at
+  longer falls to 0 V in the train, but it still sags (238.3 mV at typical, 311.0 mV at slow,
+  138.6 mV at fast, ``signoff run``). The gate ends each light phase at the source bound (1.34 V at
   typical against 1.18 V for 0.1 mA), so every rising edge has a larger swing to make.
 - **The boost is a fast loop with no margin at heavy load.** The ``boost_loop`` bench holds the gate at
   its free DC level and draws a DC current through X in place of the edge's coupled current. At typical
@@ -173,8 +173,16 @@ the kit's corner models, nominal devices).
   10 uA). Removing the wiring capacitance of the sensed-drive nodes SP and G from the extracted
   netlist brought the undershoot at typ to 140 mV, and keeping 15 % of it gave 196 mV, so the
   boost's sensed gate drive cannot take real wiring. The overshoot grows with the wiring on B.
-  The regulator's rows stay on the schematic until the boost is redesigned, and the case is listed
-  in ``signoff/pending``.
+  The same collapse appears on the schematic with the extracted wiring of the boost's nodes added as
+  estimated loads (SP 31 fF, G 36 fF, A 51 fF, B 46 fF, DP 49 fF, DN 41 fF, X 92 fF, YG 25 fF,
+  VGN 52 fF): 1178 mV at typ and 1188 mV at fast. There the sink and the source fire in turn near
+  9 MHz, the gate swings between 0.35 and 1.15 V, and VOUT walks down to 0 V over 1.5 us, the limit
+  cycle that the negative boost-loop margins predict. One load at a time costs little (A adds 35 mV
+  of undershoot, DP 14 mV, YG 16 mV, B 26 mV of overshoot); SP and G alone give 229 mV. With the loads,
+  lower output gains (sink 3 to 6 fingers, source 4 to 6) gave 167 to 335 mV of undershoot and 171 to
+  208 mV of overshoot at typ and fast, and the collapse came back at fast with six sink fingers. The
+  regulator's rows stay on the schematic without these loads until the boost is redesigned, and the
+  case is listed in ``signoff/pending``.
 - **Removing the ring alone left LU.b met.** Every NMOS row has its own P+ tie strip, so the planted
   layout fault leaves out the whole substrate tie drawing (ring and strips), the slip of a tap
   procedure that draws nothing; the rule script then reports 51 LU.b violations.
@@ -196,6 +204,11 @@ the kit's corner models, nominal devices).
 
 ## Benches and tools
 
+- **The boost block bench printed nothing for one mismatch sample.** At slow, sample 10, its
+  unloaded reference copy of the bias cell (used to split the bias current off the supply current)
+  carried 3.9 nA at 100 us and 403 nA at 550 us, so its guard withheld every figure. The regulator's
+  own bias started in all 30 samples at slow (``startup``, 118 to 147 nA), and so did the bias block
+  bench's. The slow start of a bias copy with no load is noted here and not yet mended.
 - **Operating points landed in dead states.** An ideal current-sink load drove VOUT below
   ground, and the bias has a zero-current state. Loads are now sinks with about 50 mV of
   compliance, and the AC benches seed PBIAS, VOUT and FB with ``.nodeset`` and print nothing
