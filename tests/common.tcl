@@ -23,3 +23,17 @@ proc read_file {path} {
     close $channel
     return $text
 }
+
+# a command's exit code and its output, with a failed run as a code rather than an error
+proc run_command {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code 1
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+            set code [lindex $errorcode 2]
+        }
+    }
+    list $code $output
+}

@@ -6,16 +6,7 @@ unset -nocomplain env(SIGNOFF_DIR)
 
 proc run_script {args} {
     global script
-    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
-            set code [lindex $errorcode 2]
-        }
-    }
-    list $code $output
+    run_command [info nameofexecutable] $script {*}$args
 }
 
 proc figure {output name} {

@@ -165,16 +165,7 @@ proc run_deck {args} {
     foreach {name value} $args {
         lappend arguments -rd $name=$value
     }
-    set status [catch {exec timeout 300 klayout -b -r $deck {*}$arguments 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
-            set code [lindex $errorcode 2]
-        }
-    }
-    list $code $output
+    run_command timeout 300 klayout -b -r $deck {*}$arguments
 }
 
 proc verdict {output} {
