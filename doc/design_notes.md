@@ -5,6 +5,12 @@ schematic simulations in ngspice; the run is named with each.
 
 ## Loop
 
+- **A capacitor from GATE to VIN did not help PSRR at 100 kHz (first attempt on the stretch row).**
+  With 0.5, 1 and 2 pF of cap_cmim from GATE to VIN in ``ldo_open`` (one-off ``psrr`` decks on the
+  schematic), rejection at 100 kHz and 1 mA was 12.87, 12.85 and 12.80 dB at typ (12.91 dB without)
+  and 10.63, 10.60 and 10.54 dB at slow (10.68 dB without). The pass device's own gate capacitance
+  already ties GATE to VIN, and at 100 kHz the loop gain near 4 sets the rejection, so more coupling
+  only loads the gate. Not kept.
 - **Lag-lead compensation missed PSRR and margin.** A scratch prototype with the lag-lead
   network at stage 1's output (Rz 1.56 MOhm in rhigh, Cc 21 pF, fixed tail of about 25 nA,
   Cm 3.75 pF, ideal bias currents, operating-point AC) gave T(1 kHz) of 28.7 dB at 1 mA at
