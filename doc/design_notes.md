@@ -89,6 +89,12 @@ Attempts on the open boost rows (``step_down_slow_hot``, ``step_down_mismatch``,
    with 16 or more fingers).
 6. For the train: the source bound at 8 and 12 units instead of 4 gave 224 and 215 mV at typical.
 
+7. Fading the sink near full load instead of bounding it (MRJ 2u to 4u instead of 12u, so the sink
+   bound acts at a few mA). With the extracted wiring as estimated loads, 2u removed the collapse
+   (157 mV at typ, 277 mV at fast), but without the loads slow rose to 169 to 269 mV, because MRJ
+   follows the bias unit, which spreads 0.52 to 2.1 times over the corners. A fade keyed to the pass
+   current alone, with a reference that does not follow the bias unit, is the next thing to try.
+
 What is left needs the parts the boost rules ask for and this pass did not build: the block of the
 opposite path after a path has fired, a detector that starts without X travelling first, and mirror
 nodes fast enough for a crossing near 10 MHz.
