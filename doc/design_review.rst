@@ -151,7 +151,7 @@ a fix that is not made yet says so.
        17.5 mV/us, so a gate parked at 1.4 to 1.75 V takes 13 to 33 us to come back, and a train
        at 1 us period ratchets VOUT to 0 V.
      - serious
-     - Replicas of the pass device shut the source once the gate passes about 8 uA of pass current
+     - Replicas of the pass device shut the source once the gate passes about 10 uA of pass current
        and the sink once the pass current passes full load. VOUT no longer falls to 0 V in the
        train, but it still sags 238.3 mV at typical and 311.0 mV at slow. Listed as open.
      - ``train_dev``, ``train_end`` at every corner and over 30 samples at fast

@@ -37,7 +37,7 @@ set devices {
     {"REACH BOUNDS"}
     {MRS pmos {RS1 DRV VIN VIN} {w=80u l=0.45u ng=8} "1/8 replica of the pass device, large so that L moves within the edge"}
     {MRC pmos {L PBIAS RS1 VIN} {w=8u l=4u ng=8} "caps the replica near 8 units at heavy load"}
-    {MRI nmos {L NBIAS VSS VSS} {w=4u l=4u ng=4} "4 units, trips near 8 uA of pass current at typical"}
+    {MRI nmos {L NBIAS VSS VSS} {w=4u l=4u ng=4} "4 units, trips near 10 uA of pass current at typical"}
     {MCL pmos {B L VIN VIN} {w=1u l=0.45u ng=1} "shuts MOP once the gate passes the light-load level"}
     {MRK pmos {L2 DRV VIN VIN} {w=0.3u l=0.45u ng=1} "1/2100 replica of the pass device"}
     {MRJ nmos {L2 NBIAS VSS VSS} {w=12u l=1u ng=1} "trips above full load at every corner"}

@@ -37,7 +37,7 @@ of one bias unit it sinks current from DRV when VOUT falls (gain 7), and behind 
 sources current into DRV when VOUT rises (gain 16). Both output mirrors use 1u/1u devices, in
 strong inversion at the peak current, so their ratios do not hang on the VT of a small diode.
 Two replicas of the pass device bound its reach: the source output is shut once the gate passes
-the level of about 8 uA of pass current, and the sink output once the pass current passes full
+the level of about 10 uA of pass current at typical, and the sink output once the pass current passes full
 load. The boost does not yet hold every rule of its plan (see below).
 
 | Port | Direction | Range | Notes |

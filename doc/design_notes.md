@@ -53,7 +53,7 @@ the named mismatch sample, not committed), with the same sources, decap and load
   collapsed sample 2 (1169 mV), so both mirrors had to change.
 - **The source gain of 32 ratcheted the gate up under a train.** The source gain is now 16 (MNM 2:1,
   MOP eight fingers). Reach bounds were added: a 1/8 replica of the pass device against four bias
-  units shuts the source output (MCL pulls B to VIN) once the gate passes the level of about 8 uA of
+  units shuts the source output (MCL pulls B to VIN) once the gate passes the level of about 10 uA of
   pass current, and a 1/2100 replica shuts the sink output (MCL2 pulls A low) above full load. VOUT no
   longer falls to 0 V in the train, but it still sags (238.3 mV at typical, 311.0 mV at slow,
   138.6 mV at fast, ``signoff run``). The gate ends each light phase at the source bound (1.34 V at
