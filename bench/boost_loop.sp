@@ -24,7 +24,7 @@ Vhold hold 0 dc 1.0
 * COUPLED CURRENT
 * What an edge draws through the coupling capacitor: positive ix pulls it out of X (VOUT
 * falling, sink path), negative ix pushes it in (VOUT rising, source path).
-Bcoupled xdut.xboost.x 0 I={ix}*v(enable)
+Bcoupled xdut.xcore.xboost_x 0 I={ix}*v(enable)
 Venable enable 0 dc 0
 
 * BIAS MONITOR

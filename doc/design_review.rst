@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second review of the plan added the start-up overshoot case (row 12). A third
 review, after the first whole circuit was simulated, worked through the boost as a loop of its own
-(rows 13 to 17), and the boost's second design pass was reviewed in turn (rows from 18). Each
+(rows 13 to 17), the boost's second design pass was reviewed in turn (rows 18 to 26), and so was
+its third pass, with the opposite-path block and the regulator judged on the extracted core (rows
+from 27). Each
 fault below held for the plan or design as it then stood; the fix is what the design does now, and
 a fix that is not made yet says so.
 
@@ -229,8 +231,9 @@ a fix that is not made yet says so.
        coupled current sits inside the dead band (onset 0.54 to 0.70 uA for the sink at fast), and it
        had no point at 1 mA.
      - serious
-     - The bench now prints no figure below 1 uA into DRV, and runs at 0.1, 1 and 5 mA; at 1 to 4 uA
-       every point conducts at every corner.
+     - The bench prints no figure below 1 uA into DRV, and runs at 0.1, 1 and 5 mA. With the
+       third-pass dead bands it runs at 2, 4 and 8 uA each way; at fast the sink's 2 uA points lie
+       inside its dead band and print no figure, so those items read not measured.
      - ``boost_pm``, ``boost_gm``
    * - 26
      - The boost block bench holds DRV with an ideal source (its load capacitor does nothing and both
@@ -242,3 +245,106 @@ a fix that is not made yet says so.
        4.91 uA in all, within 10 uA. The monitor probes ``xdut.xcore.pbias``, the bias inside
        ``ldo_open``, and the bias-off stand-in shows the train printing no figure.
      - ``iq``; ``tests/benches.test.tcl`` (bias_off_train)
+   * - 27
+     - The hard block (QS or QK clamping B or DP) holds the sink off for about 125 ns of the next
+       rising edge of a 1 us train at fast, because at 0.1 mA VOUT cannot come back from a 130 to
+       170 mV overshoot within the 500 ns half period: 217 mV of train deviation against 165 mV
+       with the block off, and 176 mV below 1.200 V for one pair of edges 1 us apart.
+     - serious
+     - Made soft: QS and QK now add 24 and 12 PBIAS units (about 3 uA of coupled current) to the
+       opposite path's dead band instead of clamping it, so a slow recovery stays blocked and a new
+       edge still fires. The train at fast went from 213.6 mV (hard block, one-off deck, extracted
+       core) to 179.3 mV (signoff run); at slow it rose from 237.7 to 288.3 mV, and the row stays
+       unmet.
+     - ``train_dev``, ``train_dev_mismatch``
+   * - 28
+     - The comparators take 142 ns to block and 492 ns to release at slow (87 and 293 ns at typ),
+       from one tail unit into about 30 fF, against the 20 ns of the plan; in the slow train QS is
+       still low when the falling edge starts.
+     - serious
+     - Not changed. With the soft block a late release costs the edge only the added dead band, not
+       the whole path.
+     - ``train_dev``
+   * - 29
+     - After start-up the slow copy trails VOUT, and the block stays on for 40 to 60 us: a 0.1 to
+       5 mA step 20 us after VIN starts gave 444 mV at typ, and 388 mV at slow 30 us after (182 mV
+       with the block off), with the hard block.
+     - serious
+     - Not mended: VS is not preset at power-up. With the soft block the same step 20 or 30 us after
+       VIN starts gives 176 to 182 mV below 1.200 V at typ and slow, and 133 and 179 mV at 45 us
+       (one-off decks, extracted core). The benches place the step at 150 us, and no row covers
+       the case.
+     - none
+   * - 30
+     - The comparators' thresholds are n UT ln 2 and follow temperature: 33 +/- 6.5 mV at typ,
+       25 +/- 6.6 mV at slow, 47 +/- 6.5 mV at fast over 30 samples, against a few mV in the plan;
+       at ff, -40 C, sample 14 of the block bench, the source fired as the block released.
+     - minor
+     - Kept. The soft block makes the threshold set only where the added dead band starts.
+     - ``boost_charge_match``
+   * - 31
+     - The slow copy's capacitor is about 3 pF, not the 2 pF written, and its time constant is
+       4.2 us at fast, 7.5 us at typ and 11.9 us at slow.
+     - minor
+     - Text corrected in the schematic and the notes.
+     - reading
+   * - 32
+     - On the extracted core the steps missed 150 mV at fast and slow (165.3 / 170.5 mV at fast,
+       182.2 mV at slow, 180.4 / 189.7 mV at ss, 105 C), with the block on or off alike.
+     - serious
+     - Every mirror at L 0.5u and MDP/MPM at W/L 24, so MCN keeps its VDS at ss, -40 C: the locked
+       rows now hold (step up 148.6 mV worst at slow, step down 143.9 mV worst at fast). The ss,
+       105 C and ff, 105 C, 1.62 V rows and the mismatch rows stay unmet.
+     - ``step_up``, ``step_down``, own step rows
+   * - 33
+     - Boost loop margins while conducting: sink -19.4 deg and -3.4 dB (fast, 5 mA, 4 uA), source
+       -3.3 deg (fast, 5 mA, -2 uA); the source's A_I of 12 gives r near 26 against 7.
+     - serious
+     - Not met. With the short mirrors the worst is -9.0 deg and -1.75 dB (sink, fast, 5 mA) and
+       7.2 deg (source); a lower source gain worsened the overshoot (attempt 15 of the notes).
+     - ``boost_pm``, ``boost_gm``
+   * - 34
+     - Start-up peak 1.638 V at fast and 10 uA, against 1.35 V; the plan's start-up block of the
+       source path was not built.
+     - serious
+     - Not met (1.581 V). A source block during start-up raised the peak (the source path is what
+       lifts the gate on the ramp there), and the clamp and tail boost that fixed the peak broke the
+       rebound (attempts 11, 12 and 14 of the notes).
+     - ``startup_peak``
+   * - 35
+     - Charge rules: sigma over mean of the source's charge gain 27 to 43 %, the sink's 10.7 to
+       14.8 %; source over sink charge averages 1.43 at typ; source A_I Cb reaches 26 to 42.6 pF
+       against about 18 pF.
+     - serious
+     - Not met: 29.4 % and 18.4 % at typ in the last run.
+     - ``boost_charge_match``, ``boost_sink_spread``, ``boost_source_spread``
+   * - 36
+     - The list of open items still called the opposite-path block not built and the extracted core
+       not done, and lacked the new misses.
+     - minor
+     - ``signoff/pending`` rewritten from the last run.
+     - ``signoff run``
+   * - 37
+     - Quiescent current rose from 4.9 to 7.47 uA, past the 6.0 uA design target of the plan's
+       budget.
+     - minor
+     - Kept, 7.90 uA in the last run, within the 20 uA limit and the 10 uA stretch row.
+     - ``iq``, ``iq_stretch``
+   * - 38
+     - ``ldo_guard`` is part of the boost but is not drawn, and QS and QK are judged with estimated
+       wiring.
+     - minor
+     - Listed in ``signoff/pending`` (ldo_guard_drawn).
+     - none
+   * - 39
+     - Stale text: the boost rows said 1 to 4 uA, and the comment beside MON claimed 28 pF of charge
+       gain against about 10 pF measured.
+     - minor
+     - Corrected.
+     - reading
+   * - 40
+     - Checked with no fault found: net idle current into DRV at most 0.50 nA over 116 samples (DRV
+       at 0.8 V), no QS or QK low at rest in 90 samples, main-loop phase margin at least 51.5 deg.
+     - none
+     - None needed.
+     - ``boost`` block bench, ``static``, ``pm``

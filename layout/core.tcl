@@ -162,7 +162,7 @@ set base 0.0
 set right 0.0
 set dummies 0
 set planning 0
-set to_edge {INP INN PBIAS GATE NBIAS}   ;# port tracks that run out to the left edge
+set to_edge {INP INN PBIAS GATE NBIAS QS QK}   ;# port tracks that run out to the left edge
 
 proc row {kind tie below above fingers} {
     set row_base $::base
@@ -343,63 +343,71 @@ set boost_rows {
         {MRC_0 1 4 L PBIAS RS1 0} {MRC_1 1 4 L PBIAS RS1 1} {MRC_2 1 4 L PBIAS RS1 0} {MRC_3 1 4 L PBIAS RS1 1}
         {MRC_4 1 4 L PBIAS RS1 0} {MRC_5 1 4 L PBIAS RS1 1} {MRC_6 1 4 L PBIAS RS1 0} {MRC_7 1 4 L PBIAS RS1 1}
     }}
-    {p VIN {VIN DP A RS1} {DP DRV} {
-        {dummy 2 1 {} {} {} 0}
-        {MDP_0 2 1 DP DP VIN 0} {MPM_0 2 1 A DP VIN 0} {MPM_1 2 1 A DP VIN 0} {MDP_1 2 1 DP DP VIN 0}
-        {MDP_2 2 1 DP DP VIN 1} {MPM_2 2 1 A DP VIN 1} {MPM_3 2 1 A DP VIN 1} {MDP_3 2 1 DP DP VIN 1}
-        {dummy 2 1 {} {} {} 1}
+    {p VIN {VIN DP A RS1 KDS} {DP DRV QK PBIAS} {
+        {dummy 3 0.5 {} {} {} 0}
+        {MDP_0 3 0.5 DP DP VIN 0} {MPM_0 3 0.5 A DP VIN 0} {MPM_1 3 0.5 A DP VIN 0} {MDP_1 3 0.5 DP DP VIN 0}
+        {MDP_2 3 0.5 DP DP VIN 1} {MPM_2 3 0.5 A DP VIN 1} {MPM_3 3 0.5 A DP VIN 1} {MDP_3 3 0.5 DP DP VIN 1}
+        {dummy 3 0.5 {} {} {} 1}
         {MRS_0 10 0.45 RS1 DRV VIN 0} {MRS_1 10 0.45 RS1 DRV VIN 1} {MRS_2 10 0.45 RS1 DRV VIN 0} {MRS_3 10 0.45 RS1 DRV VIN 1}
         {MRS_4 10 0.45 RS1 DRV VIN 0} {MRS_5 10 0.45 RS1 DRV VIN 1} {MRS_6 10 0.45 RS1 DRV VIN 0} {MRS_7 10 0.45 RS1 DRV VIN 1}
+        {MKD 1 0.45 DP QK KDS 0}
+        {MKDS_0 4 4 KDS PBIAS VIN 0} {MKDS_1 4 4 KDS PBIAS VIN 1} {MKDS_2 4 4 KDS PBIAS VIN 0}
     }}
-    {p VIN {VIN B s1 s2 s3 VGN L2} {PBIAS L DRV} {
-        {MCL 1 0.45 B L VIN 0} {MPDB_0 1 4 B PBIAS VIN 0} {MPDB_1 1 4 B PBIAS VIN 1}
-        {MB1 1 4 s1 PBIAS VIN 0} {MB2 1 4 s2 PBIAS s1 0} {MB3 1 4 s3 PBIAS s2 0} {MB4 1 4 VGN PBIAS s3 0}
+    {p VIN {VIN B VGN L2 KBS} {PBIAS L DRV QS} {
+        {MCL 1 0.45 B L VIN 0} {MKB 1 0.45 B QS KBS 0}
+        {MPDB_0 1 4 B PBIAS VIN 0} {MPDB_1 1 4 B PBIAS VIN 1} {MPDB_2 1 4 B PBIAS VIN 0} {MPDB_3 1 4 B PBIAS VIN 1}
+        {MPDB_4 1 4 B PBIAS VIN 0} {MPDB_5 1 4 B PBIAS VIN 1} {MPDB_6 1 4 B PBIAS VIN 0} {MPDB_7 1 4 B PBIAS VIN 1}
+        {MB1 1 4 VGN PBIAS VIN 0}
         {MRK 0.3 0.45 L2 DRV VIN 0}
+        {MKBS_0 4 4 KBS PBIAS VIN 0} {MKBS_1 4 4 KBS PBIAS VIN 1} {MKBS_2 4 4 KBS PBIAS VIN 0}
+        {MKBS_3 4 4 KBS PBIAS VIN 1} {MKBS_4 4 4 KBS PBIAS VIN 0} {MKBS_5 4 4 KBS PBIAS VIN 1}
     }}
     {p VIN {VIN B DRV SP G} {B SP} {
-        {dummy 1 1 {} {} {} 0}
-        {MOP_0 1 1 DRV B VIN 0} {MOP_1 1 1 DRV B VIN 0} {MOP_2 1 1 DRV B VIN 0} {MOP_3 1 1 DRV B VIN 0}
-        {MPB 1 1 B B VIN 0}
-        {MOP_4 1 1 DRV B VIN 1} {MOP_5 1 1 DRV B VIN 1} {MOP_6 1 1 DRV B VIN 1} {MOP_7 1 1 DRV B VIN 1}
-        {dummy 1 1 {} {} {} 1} {MSD 1 1 SP SP VIN 0} {MSM 1 1 G SP VIN 1} {dummy 1 1 {} {} {} 1}
+        {dummy 1 0.5 {} {} {} 0}
+        {MOP_0 1 0.5 DRV B VIN 0} {MOP_1 1 0.5 DRV B VIN 0} {MOP_2 1 0.5 DRV B VIN 0}
+        {MPB 1 0.5 B B VIN 0}
+        {MOP_3 1 0.5 DRV B VIN 1} {MOP_4 1 0.5 DRV B VIN 1} {MOP_5 1 0.5 DRV B VIN 1}
+        {dummy 1 0.5 {} {} {} 1} {MSD 2 0.5 SP SP VIN 0} {MSM 2 0.5 G SP VIN 1} {dummy 1 0.5 {} {} {} 1}
     }}
     {n VSS {VSS DN B SP G X DP VGN Y YG L2} {DN G VGN NBIAS} {
-        {dummy 2 0.7 {} {} {} 0}
-        {MDN_0 2 0.7 DN DN VSS 0} {MNM_0 2 0.7 B DN VSS 0} {MNM_1 2 0.7 B DN VSS 0} {MDN_1 2 0.7 DN DN VSS 0}
-        {MNM_2 2 0.7 B DN VSS 0} {MNM_3 2 0.7 B DN VSS 0}
-        {MNM_4 2 0.7 B DN VSS 1} {MNM_5 2 0.7 B DN VSS 1}
-        {MDN_2 2 0.7 DN DN VSS 1} {MNM_6 2 0.7 B DN VSS 1} {MNM_7 2 0.7 B DN VSS 1} {MDN_3 2 0.7 DN DN VSS 1}
-        {dummy 2 0.7 {} {} {} 1}
-        {MSN 8 2 SP VGN X 0} {MNG 2 0.5 G G YG 0} {MCN_0 2 0.5 DP G X 0} {MCN_1 2 0.5 DP G X 1}
+        {dummy 2 0.5 {} {} {} 0}
+        {MDN_0 2 0.5 DN DN VSS 0} {MNM_0 2 0.5 B DN VSS 0} {MNM_1 2 0.5 B DN VSS 0} {MDN_1 2 0.5 DN DN VSS 0}
+        {MNM_2 2 0.5 B DN VSS 0} {MNM_3 2 0.5 B DN VSS 0}
+        {MNM_4 2 0.5 B DN VSS 1} {MNM_5 2 0.5 B DN VSS 1}
+        {MDN_2 2 0.5 DN DN VSS 1} {MNM_6 2 0.5 B DN VSS 1} {MNM_7 2 0.5 B DN VSS 1} {MDN_3 2 0.5 DN DN VSS 1}
+        {dummy 2 0.5 {} {} {} 1}
+        {MSN 16 2 SP VGN X 0} {MNG 4 0.5 G G YG 0} {MCN_0 2 0.5 DP G X 0} {MCN_1 2 0.5 DP G X 1}
         {MNY 8 2 VGN VGN Y 0} {MRJ_0 6 1 L2 NBIAS VSS 0} {MRJ_1 6 1 L2 NBIAS VSS 1}
     }}
     {p X {DN X VSS Y YG} {VSS} {
         {MCP_0 8 2 DN VSS X 0} {MCP_1 8 2 DN VSS X 1} {MCP_2 8 2 DN VSS X 0} {MCP_3 8 2 DN VSS X 1}
         {well Y} {MPY_0 8 2 VSS VSS Y 0} {MPY_1 8 2 VSS VSS Y 1}
-        {well YG} {MPG 4 0.5 VSS VSS YG 0}
+        {well YG} {MPG 8 0.5 VSS VSS YG 0}
     }}
     {n VSS {VSS DRV A L} {A NBIAS L2} {
-        {dummy 1 1 {} {} {} 0}
-        {MON_0 1 1 DRV A VSS 0} {MON_1 1 1 DRV A VSS 0} {MON_2 1 1 DRV A VSS 0}
-        {MNA 1 1 A A VSS 0}
-        {MON_3 1 1 DRV A VSS 1} {MON_4 1 1 DRV A VSS 1} {MON_5 1 1 DRV A VSS 1} {MON_6 1 1 DRV A VSS 1}
-        {dummy 1 1 {} {} {} 1}
-        {MNDB 1 4 A NBIAS VSS 0}
+        {dummy 1 0.5 {} {} {} 0}
+        {MON_0 1 0.5 DRV A VSS 0} {MON_1 1 0.5 DRV A VSS 0}
+        {MNA 1 0.5 A A VSS 0}
+        {MON_2 1 0.5 DRV A VSS 1} {MON_3 1 0.5 DRV A VSS 1}
+        {dummy 1 0.5 {} {} {} 1}
+        {MNDB_0 1 4 A NBIAS VSS 0} {MNDB_1 1 4 A NBIAS VSS 1} {MNDB_2 1 4 A NBIAS VSS 0}
         {MRI_0 1 4 L NBIAS VSS 0} {MRI_1 1 4 L NBIAS VSS 1} {MRI_2 1 4 L NBIAS VSS 0} {MRI_3 1 4 L NBIAS VSS 1}
         {MCL2 1 0.45 A L2 VSS 0}
     }}
 }
 
 # CAPACITOR HEIGHTS
-# Cm and CB are 2 x 2 arrays of cap_cmim units in one column, since the generator
-# stops at 30 um a side. CB sits above Cm, with its Metal5 plates led out from
-# their lower edge to the trunk of X.
+# Cm is a 2 x 2 and CB a 2 x 4 array of cap_cmim units in one column, since the
+# generator stops at 30 um a side. CB sits above Cm, with its Metal5 plates led out
+# from their lower edge to the trunk of X.
 set cm_unit 22.0
-set cb_unit 25.8
+set cb_unit 22.6
+set cb_rows 4
 set cap_y [expr {$gate_y - 28.0}]
-set cb_y [expr {$gate_y + 30.5}]
 set cb_pitch [expr {$cb_unit + 1.8}]
-set lead_y [expr {$cb_y - $cb_pitch - 0.8}]
+set cb_reach [expr {$cb_pitch * $cb_rows / 2.0}]
+set cb_y [expr {$gate_y + 4.4 + $cb_reach}]
+set lead_y [expr {$cb_y - $cb_reach - 0.8}]
 
 # TRUNK PLAN
 # The boost rows are planned first. Every boost net on more than one track gets
@@ -498,26 +506,27 @@ foreach net [array names trunk_y] {
 # The generator joins the units of a column only, so both plates are joined across
 # here. The joining strips keep 1.64 um (TM1.b) and 0.6 um (M5.f) off the plates.
 # Top plates (TopMetal1) are joined above the array, bottom plates (Metal5) below.
-proc cap_array {name unit x y} {
-    set params [dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit nx 2 ny 2 doports 0]]
+proc cap_array {name unit x y {rows 2}} {
+    set params [dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit nx 2 ny $rows doports 0]]
     set params [sg13g2::cap_cmim_check $params]
     getcell [magic::gencell_makecell sg13g2::cap_cmim {*}$params] child 0 0 parent [um $x] [um $y]
     identify $name
 
     set pitch [expr {$unit + 1.8}]
     set half [expr {$pitch / 2.0}]
+    set reach [expr {$pitch * $rows / 2.0}]
     foreach side {-1 1} {
         set column [expr {$x + $side * $half}]
-        rect m6 [expr {$column - 0.82}] [expr {$y + $pitch}] [expr {$column + 0.82}] [expr {$y + $pitch + 0.54}]
-        rect m5 [expr {$column - 0.5}] [expr {$y - $pitch - 0.3}] [expr {$column + 0.5}] [expr {$y - $pitch}]
+        rect m6 [expr {$column - 0.82}] [expr {$y + $reach}] [expr {$column + 0.82}] [expr {$y + $reach + 0.54}]
+        rect m5 [expr {$column - 0.5}] [expr {$y - $reach - 0.3}] [expr {$column + 0.5}] [expr {$y - $reach}]
     }
-    rect m6 [expr {$x - $half - 0.82}] [expr {$y + $pitch + 0.54}] [expr {$x + $half + 0.82}] [expr {$y + $pitch + 2.18}]
-    rect m5 [expr {$x - $half - 0.5}] [expr {$y - $pitch - 1.3}] [expr {$x + $half + 0.5}] [expr {$y - $pitch - 0.3}]
+    rect m6 [expr {$x - $half - 0.82}] [expr {$y + $reach + 0.54}] [expr {$x + $half + 0.82}] [expr {$y + $reach + 2.18}]
+    rect m5 [expr {$x - $half - 0.5}] [expr {$y - $reach - 1.3}] [expr {$x + $half + 0.5}] [expr {$y - $reach - 0.3}]
 }
 
 set cap_x [expr {$right + 31.0}]
 cap_array Cm $cm_unit $cap_x $cap_y
-cap_array CB $cb_unit $cap_x $cb_y
+cap_array CB $cb_unit $cap_x $cb_y $cb_rows
 set cm_pitch [expr {$cm_unit + 1.8}]
 
 # GATE from the top plates of Cm down to its track
@@ -538,8 +547,8 @@ vwire m4 $cap_x $vout_y [expr {$vout_y - 2.0}]
 set strip_x [expr {$cap_x + $cb_pitch + 2.4}]
 rect m5 $cap_x [expr {$vout_y - 0.5}] [expr {$strip_x + 1.0}] [expr {$vout_y + 0.5}]
 cut via5 [expr {$strip_x - 0.31}] [expr {$vout_y - 0.31}] [expr {$strip_x + 0.31}] [expr {$vout_y + 0.31}]
-rect m6 [expr {$strip_x - 1.0}] [expr {$vout_y - 0.82}] [expr {$strip_x + 1.0}] [expr {$cb_y + $cb_pitch + 2.18}]
-rect m6 $cap_x [expr {$cb_y + $cb_pitch + 0.54}] $strip_x [expr {$cb_y + $cb_pitch + 2.18}]
+rect m6 [expr {$strip_x - 1.0}] [expr {$vout_y - 0.82}] [expr {$strip_x + 1.0}] [expr {$cb_y + $cb_reach + 2.18}]
+rect m6 $cap_x [expr {$cb_y + $cb_reach + 0.54}] $strip_x [expr {$cb_y + $cb_reach + 2.18}]
 
 # X from the bottom plates of CB to its trunk
 hwire m5 $lead_y $trunk_x(X) $cap_x 0.6
@@ -572,7 +581,7 @@ via 1 [expr {$x + 1.2}] $y1
 foreach net {VIN VSS DRV} {
     label_port $net m4 $trunk_x($net) [tcl::mathfunc::max {*}$trunk_y($net)]
 }
-foreach net {INP INN PBIAS GATE NBIAS} {
+foreach net {INP INN PBIAS GATE NBIAS QS QK} {
     label_port $net m3 [expr {$edge_x + 0.1}] $track_y($net)
 }
 label_port VOUT m4 $cap_x [expr {$vout_y - 2.0}]

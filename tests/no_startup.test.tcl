@@ -1,12 +1,13 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # COPIES OF THE PROJECT
-# One copy as it is and one with the start-up removed, each netlisted on its own.
+# One copy as it is and one with the start-up removed, each netlisted and its core
+# drawn on its own, since the benches simulate the extracted core.
 proc make_copy {name} {
     global root work
     set copy [file join $work $name]
     file mkdir $copy
-    foreach item {Makefile xschem src bench signoff tests} {
+    foreach item {Makefile xschem src bench signoff tests layout} {
         file copy [file join $root $item] $copy
     }
     return $copy
@@ -14,7 +15,7 @@ proc make_copy {name} {
 
 proc simulate {copy bench} {
     set status [catch {
-        exec make -C $copy -s netlist 2>@1
+        exec make -C $copy -s netlist layout 2>@1
         exec sh -c "cd '$copy' && signoff sim signoff/mekvo.toml $bench --corner typ --out build/test_$bench" 2>@1
     } output]
     set log [read_file [file join $copy build test_$bench spec $bench typ run.log]]

@@ -3,7 +3,9 @@
 
 Vin vin 0 dc {vdd} pwl(0 0 10u {vdd})
 xbias vin 0 pbias nbias ldo_bias
-xboost vin 0 vout drv pbias nbias ldo_boost
+xboost vin 0 vout drv pbias nbias qs qk ldo_boost
+* the opposite-path block, which acts on the recovery of each shaped edge
+xguard vin 0 vout nbias qs qk ldo_guard
 
 * bias cell alone, to split off its supply current
 Vinref vinref 0 dc {vdd} pwl(0 0 10u {vdd})

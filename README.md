@@ -21,6 +21,10 @@ capacitor from VOUT feeds a peak detector that boosts the gate driver during loa
              ┌──┴───────┐          └─────────────────────────────┤
              │ ldo_bias │ PBIAS, NBIAS to ldo_boost              │
              └──────────┘     ┌─────────────┐                    │
+                              │ ldo_guard   ├◄───────────────────┤
+             QS, QK to boost ◄┤ slow copy   │                    │
+                              └─────────────┘                    │
+                              ┌─────────────┐                    │
    FB ◄───────────────────────┤ ldo_divider ├◄───────────────────┘
                               └─────────────┘
 ```
@@ -28,17 +32,23 @@ capacitor from VOUT feeds a peak detector that boosts the gate driver during loa
 The error amplifier is a PMOS pair in its own well with NMOS diode loads. The pull-down of the
 gate driver copies the INN side (with a cascode), and the pull-up copies the INP side through
 a PMOS mirror. A 1/286 copy of the pass device adds its current, capped near 6 uA, to the
-pair's 77 nA tail, so the crossover rises from 34 kHz at 10 uA to 454 kHz at 1 mA at typical
-(`loop` bench, run below). That gives at least 48 dB of PSRR at 1 kHz without a second
+pair's 77 nA tail, so the crossover rises from 34 kHz at 10 uA to 449 kHz at 1 mA at typical
+(`loop` bench, run below). That gives at least 47.7 dB of PSRR at 1 kHz without a second
 integrator. Cm (2.9 pF) across the pass device is the only compensation capacitor.
 
-The boost couples VOUT through CB (4 pF) into a class-AB common-gate pair. Behind a dead band
-of one bias unit it sinks current from DRV when VOUT falls (gain 7), and behind two units it
-sources current into DRV when VOUT rises (gain 16). Both output mirrors use 1u/1u devices, in
-strong inversion at the peak current, so their ratios do not hang on the VT of a small diode.
-Two replicas of the pass device bound its reach: the source output is shut once the gate passes
-the level of about 10 uA of pass current at typical, and the sink output once the pass current passes full
-load. The boost does not yet hold every rule of its plan (see below).
+The boost couples VOUT through CB (6.1 pF) into a class-AB common-gate pair that idles near
+80 nA at typical. Behind a dead band of three bias units it sinks current from DRV when VOUT
+falls (gain 4), and behind eight units it sources current into DRV when VOUT rises (gain 12).
+Its mirrors are short (L 0.5u), so the sink keeps its headroom at ss and -40 C and the nodes
+stay fast with the drawn wiring. Two replicas of the pass device bound its reach: the source
+output is shut once the gate passes the level of about 10 uA of pass current at typical, and
+the sink output once the pass current passes full load.
+
+`ldo_guard` keeps a slow copy of VOUT (rhigh and cap_cmim, 4 to 12 us) and two comparators.
+While VOUT is about 25 mV or more below the copy, QS raises the source's dead band by about
+3 uA of coupled current, and while it is above, QK raises the sink's, so the recovery from one
+edge does not fire the opposite path while a new edge still does. The boost does not yet hold
+every rule of its plan (see below).
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
@@ -49,24 +59,25 @@ load. The boost does not yet hold every rule of its plan (see below).
 
 ## Results
 
-Figures from one `signoff run signoff/mekvo.toml` on the schematic netlists of this revision (no
-layout is drawn into the regulator yet, so no figure below comes from an extracted layout).
-Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, wcs), fast (ff, 1.98 V, 105 C, bcs).
-The verdict is SIGNOFF OPEN: every locked row that is built is met, and every row that is not met
-is listed in `signoff/pending`.
+Figures from one `signoff run signoff/mekvo.toml` of this revision. Every bench simulates the
+extracted core (`ldo_ea` with `ldo_boost`, drawn by `layout/core.tcl`, C-only extraction by
+Magic), and the other cells (`ldo_bias`, `ldo_guard`, `ldo_pass`, `ldo_divider`) from their
+schematics with estimated wire loads. Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C,
+wcs), fast (ff, 1.98 V, 105 C, bcs). The verdict is SIGNOFF OPEN: every locked row that is built
+is met, and every row that is not met is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.6 / -3.1 / -4.2 mV | -4.2 mV (typical, 5 mA) |
-| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 4.91 uA | typical only |
-| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 62.0 / 63.4 / 66.6 deg | 52.9 deg (fast, 10 uA) |
-| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 109.5 mV | 123.2 mV (fast) |
-| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 133.2 mV | 144.2 mV (fast) |
-| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | | -17.0 to 9.7 mV over the corners (fast lowest) |
-| VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1960 V (slow, 105 C) |
-| PSRR at 1 kHz, 1 mA | at least 45 dB | 49.8 dB | 48.0 dB (slow) |
-| PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.9 dB, unmet** | 10.7 dB (slow) |
-| VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -3.1 mV | -3.1 mV (typical) |
+| VOUT error, 10 uA / 1 mA / 5 mA | within 25 mV | -1.7 / -3.3 / -4.5 mV | -4.5 mV (typical, 5 mA) |
+| Quiescent current at 10 uA | at most 20 uA (stretch 10) | 7.90 uA | typical only |
+| Phase margin, 10 uA / 1 mA / 5 mA | at least 45 deg | 60.6 / 61.8 / 65.1 deg | 51.5 deg (fast, 10 uA) |
+| Undershoot, 0.1 to 5 mA in 200 ns | at most 150 mV | 130.5 mV | 148.6 mV (slow) |
+| Overshoot, 5 to 0.1 mA in 200 ns | at most 150 mV | 108.7 mV | 143.9 mV (fast) |
+| Static error at 1 mA, mean +/- 3 sigma, 30 samples | within 25 mV | | -13.7 to 10.6 mV over the corners (fast lowest) |
+| VOUT at 1.62 V and 5 mA | at least 1.176 V | slow only | 1.1957 V (slow, 105 C) |
+| PSRR at 1 kHz, 1 mA | at least 45 dB | 49.5 dB | 47.7 dB (slow) |
+| PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.8 dB, unmet** | 10.6 dB (slow) |
+| VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -3.3 mV | -3.3 mV (fast) |
 | Bias branch after the ramp | at least 100 nA | 254.8 nA | 133.4 nA (slow) |
 | Model against transistors | within 20 % | not built | |
 
@@ -74,45 +85,42 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| Rebound after the rising / falling edge | at most 150 mV | 0.1 / 8.4 mV | 30.0 mV (fast, falling) |
-| Settling to 10 mV after the rising / falling edge | at most 10 us | 1.10 / 0.70 us | 3.09 us (fast, falling) |
-| Undershoot over 30 samples, every corner | at most 150 mV | | 147.0 mV (fast, sample 29) |
-| Overshoot over 30 samples, every corner | at most 150 mV | | **161.6 mV (fast, sample 30), unmet** |
-| Train of 20 edges at 1 us, peak deviation | at most 150 mV | **238.3 mV, unmet** | **311.0 mV (slow)**, 138.6 mV at fast |
-| Train, VOUT error after 20 us of rest | within 25 mV | -2.2 mV | -2.2 mV (typical) |
-| Train over 30 samples at fast, peak deviation / end error | 150 mV / 25 mV | fast only | **250.1 mV (sample 29), unmet** / -12.1 mV |
-| Boost loop while conducting, phase / gain margin | at least 30 deg / 10 dB | **-11.5 deg / -2.4 dB at 5 mA, unmet** | **-17.6 deg / -3.4 dB (fast, 5 mA)** |
-| Boost charge, source over sink, mean +/- 3 sigma | 0.88 to 1.12 | **unmet** (an earlier run of this boost: -59 to 69 at typ); no value at slow in this run | every corner |
-| Boost charge gain sigma over mean, sink / source | at most 10 % | 7.7 % / **26.9 %, unmet** | typical only |
-| VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1961 V (slow, -40 C) |
-| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.213 / 1.197 V | 1.257 V (fast, 1 mA) |
-| VOUT error at ff and -40 C, three loads | within 25 mV | fast only | -4.2 mV (5 mA) |
-| Undershoot at ff and -40 C | at most 150 mV | fast only | 116.6 mV |
-| Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | 135.8 / **203.9 mV, unmet** |
-| Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | **160.4 mV, unmet** |
-| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | -11.7 mV (sample 17) |
+| Rebound after the rising / falling edge | at most 150 mV | 1.8 / 64.1 mV | 3.2 mV (fast, rising) / 72.1 mV (slow, falling) |
+| Settling to 10 mV after the rising / falling edge | at most 10 us | 1.00 / 3.34 us | 3.48 us (slow, falling) |
+| Undershoot over 30 samples, every corner | at most 150 mV | | **169.5 mV (fast, sample 17), unmet**, 25 of 90 over |
+| Overshoot over 30 samples, every corner | at most 150 mV | | **166.4 mV (fast, sample 4), unmet**, 8 of 90 over |
+| Train of 20 edges at 1 us, peak deviation | at most 150 mV | **158.4 mV, unmet** | **288.3 mV (slow)**, 179.3 mV at fast |
+| Train, VOUT error after 20 us of rest | within 25 mV | -2.3 mV | -4.1 mV (fast) |
+| Train over 30 samples at fast, peak deviation / end error | 150 mV / 25 mV | fast only | **203.0 mV (sample 14), unmet** / -13.7 mV |
+| Boost loop while conducting, phase / gain margin | at least 30 deg / 10 dB | **-5.5 deg / -1.1 dB at 5 mA, unmet** | **-9.0 deg / -1.75 dB (fast, 5 mA)**; three fast points inside the dead band give no figure |
+| Boost charge, source over sink, mean +/- 3 sigma | 0.88 to 1.12 | **unmet** | -48.8 (fast) |
+| Boost charge gain sigma over mean, sink / source | at most 10 % | **18.4 % / 29.4 %, unmet** | typical only |
+| VOUT at 1.62 V and 5 mA stays below | at most 1.224 V | slow only | 1.1959 V (slow, -40 C) |
+| Highest VOUT during start-up, 10 uA / 1 mA | at most 1.35 V | 1.228 / 1.210 V | **1.581 V (fast, 10 uA), unmet** |
+| VOUT error at ff and -40 C, three loads | within 25 mV | fast only | -4.5 mV (5 mA) |
+| Undershoot at ff and -40 C | at most 150 mV | fast only | 142.1 mV |
+| Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | **160.8 / 165.3 mV, unmet** |
+| Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | **157.0 mV, unmet** |
+| Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | **2 of 30 samples ring from start-up, unmet** |
 
-The boost of this revision trades the old boost's collapse under mismatch (sample 2 at typical
-fell 1155 mV) and its train ratchet (VOUT to 0 V) for a late source path when hot. The boost
-loop has no margin while a path conducts at 5 mA. `doc/design_notes.md` (Boost, Crossings) gives
-the causes and the attempts, and `doc/design_review.rst` the review rows.
+The boost of this revision holds the extracted core (the previous one collapsed VOUT on the step
+once its wiring was drawn: 1185 mV of undershoot at typical), and the opposite-path block keeps
+the source from cancelling the sink on the recovery. It misses the crossings when hot, the
+mismatch, train and charge rows, the start-up peak at fast and the boost loop's margins.
+`doc/design_notes.md` (Boost, Crossings, Layout) gives the causes and the attempts, and
+`doc/design_review.rst` the review rows.
 
 ## Core layout
 
 The core (`ldo_ea` with `ldo_boost`) is drawn by `layout/core.tcl` through Magic's device
 generators, with a common-centroid input pair in its own well, interdigitated mirrors with
-dummies, Cm and CB as 2 x 2 arrays of cap_cmim, and a substrate tie ring.
+dummies, Cm as a 2 x 2 and CB as a 2 x 4 array of cap_cmim, and a substrate tie ring.
 `signoff run signoff/core.toml` passes DRC, LVS and extraction and the core's own row (VOUT
-error with the bias cell, pass device and divider around the extracted core: -3.3 mV typ,
--3.2 mV slow, -2.9 mV fast). Area 21136 um2 (131.1 um by 160.1 um), from signoff. Our own rule
-script finds no LU.b or wide-metal spacing violation on it.
+error with the bias cell, guard, pass device and divider around the extracted core). Area
+28174 um2 (161.6 um by 173.2 um), from signoff. Our own rule script finds no LU.b or wide-metal
+spacing violation on it. `ldo_guard` is not drawn yet.
 
 ![Core layout](doc/core_layout.png)
-
-The regulator's rows above are still judged on the schematic. The extracted core fails the step
-(1185 mV of undershoot at typ, VOUT near 0 V for several microseconds, one-off deck), because the
-boost's sensed-drive nodes cannot take real wiring capacitance; `doc/design_notes.md` (Layout)
-has the figures.
 
 Block benches (schematic, nominal devices, typical unless noted; `make blocks` for the three
 corners):
@@ -120,16 +128,19 @@ corners):
 | Block | Figure |
 |---|---|
 | ldo_bias | branch current 254.8 nA (slow 133.4, fast 528.5), own supply 0.76 uA |
-| ldo_boost | own supply 3.95 uA with DRV held at 0.8 V, where the source-bound replica conducts (slow 1.08, fast 9.30); net idle current into DRV 0.0005 nA (fast 0.30 nA); charge gain 17.4 pF falling and 20.9 pF rising at 100 mV in 100 ns (slow 20.2 and 26.8, fast 12.4 and 9.4); 0.00001 pF for a 5 mV step; decay 67 ns (slow 79, fast 58) |
+| ldo_boost with ldo_guard | own supply 6.95 uA with DRV held at 0.8 V, where the source-bound replica conducts (slow 2.19, fast 15.3); net idle current into DRV 0.006 nA (slow 0.0000003, fast 4.9 nA); charge gain 11.2 pF falling and 26.3 pF rising at 100 mV in 100 ns (slow 12.0 and 21.6, fast 6.4 and 16.1); 0.0002 pF for a 5 mV step; decay 51 ns (slow 92, fast 32) |
 | ldo_pass | 630 um / 0.45 um, 63 fingers; gate at 0.71 V for 5 mA; 145 mV of VSD at 6.5 mA (382 mV at slow); leakage 298 nA at fast |
 | ldo_divider | 597 kOhm, ratio 0.5 within 0.5 ppm, 150 fF at FB |
 | mismatch, 30 samples | sigma of VT: pair 20u/2u 0.78 mV, NMOS mirror 6u/6u 2.05 mV, PMOS mirror 10u/5u 1.08 mV, source 1u/4u 3.26 mV; divider segment 0.49 %, divider at VOUT 1.27 mV |
+
+The ldo_boost line comes from `signoff sim signoff/mekvo.toml boost` at the three corners of this
+revision, the other lines from `make blocks` on cells that this revision did not change.
 
 Open items are listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 
-`make` netlists the five leaf cells from xschem into `build/netlist` and draws the core into
+`make` netlists the six leaf cells from xschem into `build/netlist` and draws the core into
 `build/layout/ldo_core.gds`; `make picture` redraws `doc/core_layout.png`. `make test` is the test
 command: it runs the project's own tests (`tclsh tests/run.tcl`), prints the open items and then
 runs `signoff run` on every configuration in `signoff/`. `make blocks` runs the block benches.
@@ -147,7 +158,7 @@ Tools the project needs:
 
 | Path | Content |
 |---|---|
-| `xschem/` | the leaf cells; `gen/ldo_divider.tcl` and `gen/ldo_boost.tcl` type out `ldo_divider.sch` and `ldo_boost.sch` |
+| `xschem/` | the leaf cells; `gen/ldo_divider.tcl` types out `ldo_divider.sch`, and `gen/ldo_boost.tcl` and `gen/ldo_guard.tcl` type out the schematics and symbols of `ldo_boost` and `ldo_guard` through `gen/table.tcl` |
 | `src/` | `ldo_open.spice` (DRV and GATE apart), `ldo.spice` (joined) and `ldo_core.spice` (the drawn core) |
 | `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, and the block benches in `blocks/` |
 | `layout/` | `core.tcl` (the core's layout), `picture.py` (draws `doc/core_layout.png`) and `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |

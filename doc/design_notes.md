@@ -40,6 +40,67 @@ schematic simulations in ngspice; the run is named with each.
 
 ## Boost
 
+### Third pass, for the drawn wiring
+
+The second pass met the step rows on the schematic but collapsed once the core was drawn (Layout,
+below). The third pass was designed against the wiring itself: first on the schematic with the first
+drawn core's extracted wiring as loads (one-off decks, nominal devices, and mismatch seeds 1 to 24 at
+typ and 1 to 16 at fast), then on the redrawn core's extracted netlist in the same decks.
+
+- **Where the collapse came from.** In the wired deck at typ, VOUT fell 65 mV in the first 50 ns of
+  the edge before node A moved. X followed VOUT almost one for one (30 mV of VOUT moved X by 25 mV),
+  because the detector idled at 35 nA (13 nA at ss and -40 C), and A then had to slew from 0 V to the
+  threshold of MON. The sink answered late and too hard: the gate went from 1.18 to 0.63 V, VOUT
+  rose to 1.32 V, the source fired, and from there the two paths took turns near 9 MHz.
+- **A larger detector idle and a wider source dead band.** The VGN stack is now one PBIAS unit
+  instead of four in series (the detector idles at 83 nA at typ, 18 nA at slow and 200 nA at fast,
+  operating points of the final schematic), with dead bands of three units at A and eight at B above the mirrored
+  idle. With seven units at B, one ff, -40 C sample of eight rang at start-up and held VOUT at 0.13 V
+  (``static`` deck); with eight, all 16 samples tried there regulated.
+- **More coupling, lower output gains, a faster sense stack.** CB is 6.1 pF (eight 22.6 um units),
+  the sink gain 4 (MON four fingers) and the source gain 12 (MOP six fingers), and the sense stack
+  runs at twice the current (MSN 16u/2u). With the wiring as loads, sink gain 5 collapsed at typ and
+  fast (882 and 1089 mV), and 7 pF of CB collapsed one typ sample of 30 on the extracted core (742.9 mV) where 6.1 pF
+  gave none in 46.
+- **Short mirrors.** MDP and MPM at W/L 24 (3u/0.5u fingers) keep MCN out of triode at the sink's
+  peak: at ss and -40 C, DP had fallen to 0.62 V with X at 0.59 V, and A stalled at 0.98 V. Every
+  mirror of both paths is now at L 0.5u. With these and the soft block below, the extracted core's
+  undershoot at ss and -40 C went from 182 to 149 mV and its overshoot at fast from 171 to 144 mV.
+- **The opposite-path block.** A new cell, ``ldo_guard``, keeps a slow copy of VOUT (rhigh 2.5 MOhm
+  into 3 pF, 4 to 12 us over the corners) and two comparators with a built-in offset of n UT ln 2 (25 to 47 mV over the corners).
+  While VOUT is below the copy, QS adds 24 PBIAS units (about 3 uA of coupled current) to the
+  source's dead band, and while it is above, QK adds 12 units to the sink's. A slow recovery stays
+  below the raised dead band while a new edge still fires. A hard block (clamping B or DP instead)
+  held the sink off for 125 ns of the next edge of a train at fast (217 mV of train deviation
+  against 165 mV without the block), found by the review of this pass.
+
+Attempts on the drawn wiring, in order (wired decks unless the extracted core is named):
+
+8. The opposite-path block alone, on the second-pass boost: the collapse stayed (1181 mV at typ),
+   because the first sink firing alone overdrove the gate.
+9. Without the sensed gate drive (MCN's gate held): the boost loop met its margins at 5 mA (34 to
+   36 degrees, 10.4 to 11 dB) but the undershoot rose to 210 to 261 mV, because X then follows VOUT
+   much further before MCN carries the coupled current.
+10. A detector idle four and eight times larger again (stacks of four and eight parallel units,
+    dead bands scaled): 174 to 241 mV and 213 to 321 mV of undershoot.
+11. An overshoot clamp (a comparator of FB against VREF pulling DRV up with 2 or 8 PBIAS units) for
+    the start-up peak at fast and 10 uA: 1.331 and 1.311 V, but the rebound after the falling
+    edge grew to 169 to 226 mV and 394 to 526 mV. Not kept.
+12. A source block during start-up (while FB is below VREF): the start-up peak at fast and 10 uA
+    rose to 1.65 V, because the source path is what pulls the gate up during the ramp there.
+13. The sink fade of attempt 7 on this boost (MRJ 3u, 4u, 6u): 3u removed a collapsing typ sample but
+    gave 292 mV at slow; 4u and 6u left the collapse.
+14. A tail boost of the error amplifier (four or six PBIAS units switched into its tail while QK is
+    low) for the start-up peak, on the extracted core: 1.332 and 1.316 V at fast and 10 uA, but the
+    rebound after the falling edge rose to 161 mV at fast and to 177 to 209 mV at ss, 105 C and in
+    fast mismatch samples. Not kept.
+15. For the two ff, -40 C samples of 30 whose source path oscillates from start-up on (samples 18
+    and 21 of ``static_fast_cold``, extracted core): a source dead band of nine or ten units fixed
+    both but gave 157 and 170 mV of overshoot at fast; twice the soft blocks (48 and 24 units) or
+    a fourth unit of sink dead band left both; five source fingers left sample 18 and four left it
+    at -55 mV, while the overshoot at ss, 105 C rose to 182 and 203 mV; a source block while FB is below VREF (with the tail boost of attempt 14) left it at
+    -56 mV and raised the start-up peak at fast to 1.41 V.
+
 The entries below come from the boost's second design pass. Unless a ``signoff`` run is named, the
 figures come from one-off ngspice decks on the schematic (the kit's corner models, nominal devices or
 the named mismatch sample, not committed), with the same sources, decap and load as the
@@ -156,6 +217,12 @@ nodes fast enough for a crossing near 10 MHz.
 
 ## Crossings
 
+With the third-pass boost, the ``step`` deck on the extracted core gave 138.7 / 111.3 mV at ff,
+105 C, 1.98 V with wcs passives, now within 150 mV, and 157.1 / 138.3 mV at ss, -40 C, 1.62 V with
+bcs passives, where the undershoot misses 150 mV (one-off crossing decks, listed in
+``signoff/pending``). The other crossings are rows of ``signoff/mekvo.toml``. The table below is from
+the second pass.
+
 Each block's shortest bench and the ``reg`` and ``step`` decks were run once at the crossings of the
 specification's ranges, outside CI, on the schematic with the boost described above (one-off decks with
 the kit's corner models, nominal devices).
@@ -178,7 +245,11 @@ the kit's corner models, nominal devices).
 
 ## Layout
 
-- **The drawn core collapses on the load step.** With the extracted ``ldo_core`` (Magic, C only)
+- **The regulator's rows are judged on the extracted core.** ``signoff/mekvo.toml`` gives
+  ``ldo_core`` its layout, so every bench simulates Magic's C-only extraction of the core (the
+  wiring of the boost's nodes is 30 to 124 fF, X the largest), with ``ldo_guard``, the bias cell,
+  the pass device and the divider as schematics with estimated wire loads.
+- **The second-pass core collapsed on the load step.** With the extracted ``ldo_core`` (Magic, C only)
   in place of the two schematic cells, one-off step decks gave 1185 mV of undershoot at typ and
   1194 mV at fast: VOUT falls near 0 V and comes back in 7 to 14 us. Slow gave 169 mV and the
   overshoot was 167 to 170 mV at every corner; the loop decks gave 51.6 degrees worst (fast,
@@ -197,7 +268,7 @@ the kit's corner models, nominal devices).
   case is listed in ``signoff/pending``.
 - **Removing the ring alone left LU.b met.** Every NMOS row has its own P+ tie strip, so the planted
   layout fault leaves out the whole substrate tie drawing (ring and strips), the slip of a tap
-  procedure that draws nothing; the rule script then reports 51 LU.b violations.
+  procedure that draws nothing; the rule script then reports 50 LU.b violations.
 - **Magic's generator gave MRK (0.3u/0.45u) Metal1 pads that fail M1.d and M1.b.** It is drawn
   without the generator's Via1 and led out on Metal1.
 
