@@ -64,7 +64,8 @@ extracted core (`ldo_ea` with `ldo_boost`, drawn by `layout/core.tcl`, C-only ex
 Magic), and the other cells (`ldo_bias`, `ldo_guard`, `ldo_pass`, `ldo_divider`) from their
 schematics with estimated wire loads. Corners: typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C,
 wcs), fast (ff, 1.98 V, 105 C, bcs). The verdict is SIGNOFF OPEN: every locked row that is built
-is met, and every row that is not met is listed in `signoff/pending`.
+is met, and every row that is not met is listed in `signoff/pending`. signoff still words each
+row as judged "on the schematic", because the cells around the core have no layout.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|

@@ -48,26 +48,29 @@ drawn core's extracted wiring as loads (one-off decks, nominal devices, and mism
 typ and 1 to 16 at fast), then on the redrawn core's extracted netlist in the same decks.
 
 - **Where the collapse came from.** In the wired deck at typ, VOUT fell 65 mV in the first 50 ns of
-  the edge before node A moved. X followed VOUT almost one for one (30 mV of VOUT moved X by 25 mV),
-  because the detector idled at 35 nA (13 nA at ss and -40 C), and A then had to slew from 0 V to the
-  threshold of MON. The sink answered late and too hard: the gate went from 1.18 to 0.63 V, VOUT
+  the edge before node A moved. X follows VOUT almost one for one at the start of an edge (in the
+  first 36 ns VOUT fell 31 mV and X 31 mV, in an unwired deck with 8 pF of CB), because the detector
+  idled at 35 nA (13 nA at ss and -40 C), and A then had to slew from 0 V to the threshold of MON.
+  The sink answered late and too hard: the gate went from 1.18 to 0.63 V, VOUT
   rose to 1.32 V, the source fired, and from there the two paths took turns near 9 MHz.
 - **A larger detector idle and a wider source dead band.** The VGN stack is now one PBIAS unit
   instead of four in series (the detector idles at 83 nA at typ, 18 nA at slow and 200 nA at fast,
-  operating points of the final schematic), with dead bands of three units at A and eight at B above the mirrored
-  idle. With seven units at B, one ff, -40 C sample of eight rang at start-up and held VOUT at 0.13 V
-  (``static`` deck); with eight, all 16 samples tried there regulated.
+  operating points of the final schematic), with dead bands of three units at A and eight at B
+  above the mirrored idle. With seven units at B, one ff, -40 C sample of eight rang at start-up and
+  held VOUT at 0.13 V (``static`` deck); with eight, all 16 samples tried there regulated in the
+  wired deck, while on the extracted core 2 of 30 still ring (attempt 15).
 - **More coupling, lower output gains, a faster sense stack.** CB is 6.1 pF (eight 22.6 um units),
   the sink gain 4 (MON four fingers) and the source gain 12 (MOP six fingers), and the sense stack
   runs at twice the current (MSN 16u/2u). With the wiring as loads, sink gain 5 collapsed at typ and
-  fast (882 and 1089 mV), and 7 pF of CB collapsed one typ sample of 30 on the extracted core (742.9 mV) where 6.1 pF
-  gave none in 46.
+  fast (882 and 1089 mV), and 7 pF of CB collapsed one typ sample of 30 on the extracted core
+  (742.9 mV) where 6.1 pF gave none in 46.
 - **Short mirrors.** MDP and MPM at W/L 24 (3u/0.5u fingers) keep MCN out of triode at the sink's
   peak: at ss and -40 C, DP had fallen to 0.62 V with X at 0.59 V, and A stalled at 0.98 V. Every
   mirror of both paths is now at L 0.5u. With these and the soft block below, the extracted core's
   undershoot at ss and -40 C went from 182 to 149 mV and its overshoot at fast from 171 to 144 mV.
 - **The opposite-path block.** A new cell, ``ldo_guard``, keeps a slow copy of VOUT (rhigh 2.5 MOhm
-  into 3 pF, 4 to 12 us over the corners) and two comparators with a built-in offset of n UT ln 2 (25 to 47 mV over the corners).
+  into 3 pF, 4 to 12 us over the corners) and two comparators with a built-in offset of n UT ln 2
+  (25 to 47 mV over the corners).
   While VOUT is below the copy, QS adds 24 PBIAS units (about 3 uA of coupled current) to the
   source's dead band, and while it is above, QK adds 12 units to the sink's. A slow recovery stays
   below the raised dead band while a new edge still fires. A hard block (clamping B or DP instead)
@@ -98,8 +101,9 @@ Attempts on the drawn wiring, in order (wired decks unless the extracted core is
     and 21 of ``static_fast_cold``, extracted core): a source dead band of nine or ten units fixed
     both but gave 157 and 170 mV of overshoot at fast; twice the soft blocks (48 and 24 units) or
     a fourth unit of sink dead band left both; five source fingers left sample 18 and four left it
-    at -55 mV, while the overshoot at ss, 105 C rose to 182 and 203 mV; a source block while FB is below VREF (with the tail boost of attempt 14) left it at
-    -56 mV and raised the start-up peak at fast to 1.41 V.
+    at -55 mV, while the overshoot at ss, 105 C rose to 182 and 203 mV; a source block while FB is
+    below VREF (with the tail boost of attempt 14) left it at -56 mV and raised the start-up peak at
+    fast to 1.41 V.
 
 The entries below come from the boost's second design pass. Unless a ``signoff`` run is named, the
 figures come from one-off ngspice decks on the schematic (the kit's corner models, nominal devices or
