@@ -455,9 +455,7 @@ proc pack {items first} {
 }
 
 # The boost is sensitive to wiring on B and DN and on its sense nodes (SP, G), so
-# these nets get the trunk columns next to the rows. With its wiring made 1.5 times
-# as large, the extracted core still settled in bench/core_dc.sp at all three
-# corners, while twice the wiring on B alone made it ring at typical.
+# these nets get the trunk columns next to the rows.
 set near {B DN SP G}
 set waiting {}
 set waiting_near {}

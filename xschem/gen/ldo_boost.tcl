@@ -30,9 +30,9 @@ set devices {
     {MNA nmos {A A VSS VSS} {w=1u l=0.5u ng=1} "diode in strong inversion at the peak, short for a fast A"}
     {MON nmos {DRV A VSS VSS} {w=4u l=0.5u ng=4} "4 fingers of MNA, sink gain 4"}
     {"SOURCE PATH, VOUT RISING"}
-    {MDN nmos {DN DN VSS VSS} {w=8u l=0.5u ng=4} "diode, short and wide for a low DN, so MCP keeps its VSD when hot"}
+    {MDN nmos {DN DN VSS VSS} {w=8u l=0.5u ng=4} "diode, short and wide for a low DN, which leaves MCP more VSD when hot"}
     {MNM nmos {B DN VSS VSS} {w=16u l=0.5u ng=8} "8 fingers of MDN, gain 2 into B, halves the slew time of B"}
-    {MPDB pmos {B PBIAS VIN VIN} {w=8u l=4u ng=8} "eight units, dead band above MNM's copy of the idle current; seven let one ff, -40 C sample idle into DRV"}
+    {MPDB pmos {B PBIAS VIN VIN} {w=8u l=4u ng=8} "eight units, dead band above MNM's copy of the idle current; seven let one ff, -40 C sample ring at start-up"}
     {MPB pmos {B B VIN VIN} {w=1u l=0.5u ng=1} "diode in strong inversion at the peak, short for a fast B"}
     {MOP pmos {DRV B VIN VIN} {w=6u l=0.5u ng=6} "6 fingers of MPB, source gain 12 with MNM"}
     {"REACH BOUNDS"}
