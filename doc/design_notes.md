@@ -251,7 +251,7 @@ the kit's corner models, nominal devices).
 
 - **The regulator's rows are judged on the extracted core.** ``signoff/mekvo.toml`` gives
   ``ldo_core`` its layout, so every bench simulates Magic's C-only extraction of the core (the
-  wiring of the boost's nodes is 30 to 124 fF, X the largest), with ``ldo_guard``, the bias cell,
+  wiring of the boost's nodes is 27 to 120 fF, X the largest), with ``ldo_guard``, the bias cell,
   the pass device and the divider as schematics with estimated wire loads.
 - **The second-pass core collapsed on the load step.** With the extracted ``ldo_core`` (Magic, C only)
   in place of the two schematic cells, one-off step decks gave 1185 mV of undershoot at typ and
