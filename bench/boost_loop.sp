@@ -23,7 +23,9 @@ Vhold hold 0 dc 1.0
 
 * COUPLED CURRENT
 * What an edge draws through the coupling capacitor: positive ix pulls it out of X (VOUT
-* falling, sink path), negative ix pushes it in (VOUT rising, source path).
+* falling, sink path), negative ix pushes it in (VOUT rising, source path). The node is named as
+* in the extracted core, where the inner nets are flat (xboost_x); with ldo_core from its schematic
+* the same node would be xdut.xcore.xboost.x, so this bench runs only on the drawn core.
 Bcoupled xdut.xcore.xboost_x 0 I={ix}*v(enable)
 Venable enable 0 dc 0
 

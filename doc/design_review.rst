@@ -6,8 +6,8 @@ cases by hand. A second review of the plan added the start-up overshoot case (ro
 review, after the first whole circuit was simulated, worked through the boost as a loop of its own
 (rows 13 to 17), the boost's second design pass was reviewed in turn (rows 18 to 26), and so was
 its third pass, with the opposite-path block and the regulator judged on the extracted core (rows
-from 27). Each
-fault below held for the plan or design as it then stood; the fix is what the design does now, and
+27 to 40), and so was the attempt to draw the guard into the core with a hold-off in the boost
+(rows from 41). Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
 a fix that is not made yet says so.
 
 .. list-table::
@@ -348,3 +348,73 @@ a fix that is not made yet says so.
      - none
      - None needed.
      - ``boost`` block bench, ``static``, ``pm``
+   * - 41
+     - Review of the guard drawn into the core with the boost's hold-off (branch ``guard-drawn``):
+       the source's half of the hold-off sits at its trip point at rest. MID copies DN's idle
+       current, which is at 87 % of the source's eight-unit dead band, so J is only 0.05 to 0.37 V
+       below VIN at the nominal corners and up to 1.11 V in ff, -40 C mismatch, and it blocks the
+       sink with no edge (typ sample 15, 141.8 against 124.7 mV with the hold-off cut).
+     - serious
+     - Hold-off not kept. The same thin margin of the source's dead band over the idle current is
+       named in the design notes (Boost, Drawing the guard) as the next design step.
+     - ``step_up_mismatch``, ``static_fast_cold``
+   * - 42
+     - The hold-off blocks the next edge of a train: train deviation 288.7 / 407.5 mV at typ /
+       slow, against 183.3 / 316.5 mV with the hold-off cut, because J is still low at every rising
+       edge from the third cycle on.
+     - serious
+     - Hold-off not kept.
+     - ``train_dev``
+   * - 43
+     - At ff and -40 C a falling load edge 500 ns after a rising one overshoots 173.1 mV, against
+       48.5 mV with the hold-off cut, because H's hold is 928 ns there (1012 ns at slow).
+     - serious
+     - Hold-off not kept. No row covers a pair of edges 500 ns apart at ff and -40 C; the train
+       rows cover the three corners.
+     - none
+   * - 44
+     - With the hold-off the locked undershoot at slow is 153.3 mV; 2.2 mV of it is the hold-off's
+       devices and the rest the drawn guard's wiring.
+     - serious
+     - Not kept. This revision keeps the guard undrawn, where the last ``signoff run`` gave
+       148.6 mV at slow.
+     - ``step_up``
+   * - 45
+     - The change's reason was not reproduced: the reviewer's decks gave 133.8 to 144.1 mV at ff
+       and -40 C with and without the hold-off, not 233.6 mV, and mismatch sample numbers do not
+       carry across a netlist edit, so a sample compared before and after is two samples.
+     - serious
+     - The claim is withdrawn. The design notes give the ff, -40 C undershoot as a range over runs
+       (134 to 329 mV) and compare no mismatch sample across netlists.
+     - reading
+   * - 46
+     - H and J couple by 14.1 fF in the drawing, so H's fall pulls J 0.17 V down while the sink
+       fires.
+     - minor
+     - Moot, the hold-off is not kept.
+     - none
+   * - 47
+     - Device reasons of the change were untrue: MJU brings J back with about 30 nA net, J holds
+       0.45 to 9.2 us against H's 0.43 to 1.0 us, about 75 fF of H's 123 fF is wiring, and one
+       against two comparator tail units gave 129.3 against 128.4 mV at typ, while the second unit
+       cost 0.50 uA and made the train worse.
+     - minor
+     - Not kept on this revision. The design notes state the tail's effect only from the deck that
+       showed it (attempt 16) and give no tail count as a fix.
+     - reading
+   * - 48
+     - Stale text: the README and ``signoff/pending`` still said the guard is not drawn, the
+       ``mekvo.toml`` comment named the core as ldo_ea with ldo_boost, and row 38 was out of date.
+     - minor
+     - With the guard undrawn on this revision these statements hold; the pending row
+       ``ldo_guard_drawn`` now gives the attempts and their figures.
+     - reading
+   * - 49
+     - Checked with no fault found on the drawn guard: the kit's DRC gave no item, LVS matched
+       uniquely with all 19 RS segments extracted, the rule script passed, the planted tie fault
+       gave its count, coupling onto VS is at most 9.3 fF against 3 pF, H sits at VIN at rest in
+       all 90 samples, neither node sticks at start-up, and the hold-off moved the boost loop's
+       margins by at most 0.4 deg.
+     - none
+     - None needed.
+     - ``signoff run signoff/core.toml`` on the branch; ``boost_loop``, ``startup``

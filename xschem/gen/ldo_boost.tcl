@@ -50,4 +50,4 @@ set devices {
     {MKD pmos {DP QK KDS VIN} {w=1u l=0.45u ng=1} "adds MKDS to DP while VOUT is above its slow copy (QK low)"}
 }
 
-write_cell ldo_boost xschem/gen/ldo_boost.tcl {VIN VSS VOUT DRV PBIAS NBIAS QS QK} $devices
+write_cell ldo_boost {VIN VSS VOUT DRV PBIAS NBIAS QS QK} $devices

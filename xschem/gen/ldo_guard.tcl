@@ -24,4 +24,4 @@ set devices {
     {XWK cpara {QK VSS} {C=5f} "QK route inside the cell"}
 }
 
-write_cell ldo_guard xschem/gen/ldo_guard.tcl {VIN VSS VOUT NBIAS QS QK} $devices
+write_cell ldo_guard {VIN VSS VOUT NBIAS QS QK} $devices

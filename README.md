@@ -119,7 +119,10 @@ dummies, Cm as a 2 x 2 and CB as a 2 x 4 array of cap_cmim, and a substrate tie 
 `signoff run signoff/core.toml` passes DRC, LVS and extraction and the core's own row (VOUT
 error with the bias cell, guard, pass device and divider around the extracted core). Area
 28174 um2 (161.6 um by 173.2 um), from signoff. Our own rule script finds no LU.b or wide-metal
-spacing violation on it. `ldo_guard` is not drawn yet.
+spacing violation on it. `ldo_guard` is not drawn. Drawn into the core, its wiring took the
+locked undershoot at fast to 152.2 mV, and the boost has too little margin for a resizing that
+holds under mismatch (design notes, Boost, Drawing the guard). That drawing is kept on the branch
+`guard-drawn`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -159,7 +162,7 @@ Tools the project needs:
 
 | Path | Content |
 |---|---|
-| `xschem/` | the leaf cells; `gen/ldo_divider.tcl` types out `ldo_divider.sch`, and `gen/ldo_boost.tcl` and `gen/ldo_guard.tcl` type out the schematics and symbols of `ldo_boost` and `ldo_guard` through `gen/table.tcl` |
+| `xschem/` | the leaf cells; `gen/ldo_boost.tcl`, `gen/ldo_guard.tcl` and `gen/ldo_divider.tcl` type out the schematics and symbols of those three cells through `gen/table.tcl` |
 | `src/` | `ldo_open.spice` (DRV and GATE apart), `ldo.spice` (joined) and `ldo_core.spice` (the drawn core) |
 | `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, and the block benches in `blocks/` |
 | `layout/` | `core.tcl` (the core's layout), `picture.py` (draws `doc/core_layout.png`) and `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |

@@ -105,6 +105,44 @@ Attempts on the drawn wiring, in order (wired decks unless the extracted core is
     below VREF (with the tail boost of attempt 14) left it at -56 mV and raised the start-up peak at
     fast to 1.41 V.
 
+### Drawing the guard
+
+We drew ``ldo_guard`` into the core (RS from the kit's rhigh PCell, CS as a 2 x 2 cap_cmim array left
+of Cm, the two comparator rows above the boost) and ran the regulator's benches on the extraction of
+the whole cell. The boost could not take it, so the guard stays undrawn on this revision, with its
+schematic and estimated wire loads on QS and QK. The drawn version and its resizing are kept on the
+branch ``guard-drawn``. The step figures below are ``step`` decks on the extracted core, from
+``signoff sim`` or from its decks rerun by hand with an edited netlist, unless a ``signoff run`` is
+named.
+
+16. The guard drawn as designed: 144.1 mV of undershoot at typ, against 130.5 mV with the estimated
+    wiring. QS carries 30.7 fF of drawn wiring (7.3 fF of it to DRV and 7.2 fF to VS). Deleting that
+    wiring from the netlist gave 124.4 mV, and grounding the coupling of QS and QK instead gave
+    144.6 mV, so the load on QS delays the source's block, not the coupling.
+17. Two tail units in each comparator (``signoff run``): the locked undershoot at fast rose to
+    152.2 mV, 233.6 mV at ff and -40 C, 40 of 90 mismatch samples over 150 mV (worst 246.9 mV),
+    6 of 30 ``static_fast_cold`` samples with no figure, and the train at slow 315.2 mV.
+18. A hold-off in the boost, in which the sink's own current pulls a node low that switches the
+    source's block current into B, and the source's does the same for the sink, each held by a MOS
+    capacitor. Typed into the extracted netlist it took ff and -40 C from 233.6 to 123.8 mV. Drawn
+    (``signoff run``) it gave 153.3 mV at slow, past the locked row, and a train of 288.7 mV at typ
+    and 407.5 mV at slow. The review of this change found the source's half sitting at its trip point
+    at rest, holding the sink off past the next edge of a train. Not kept.
+19. A sink dead band of two units and three tail units for the QS comparator (``signoff run``): the
+    locked rows were met (undershoot 125.4 / 145.2 / 137.0 mV, overshoot 109.1 / 130.4 / 144.5 mV at
+    typ / slow / fast) and ss at 105 C gave 147.2 mV, but 6 of 90 mismatch samples collapsed (561 to
+    900 mV, the sink and the source taking turns for microseconds), one typical sample held
+    VOUT at 1.146 V at rest with its source path conducting (B at 1.27 V), and ff at -40 C gave
+    322.9 mV. Not kept.
+
+Across these runs the undershoot at ff and -40 C moved between 134 and 329 mV when one device changed
+by a unit (the QS tail from two to four units, the QK tail, a ninth unit of source dead band). The
+boost loop has no margin there (``boost_pm`` -9 to -34 degrees at fast and 5 mA), so a few femtofarads
+of drawn wiring decide whether an edge rings. The review measured DN's idle current at 87 % of the
+source's eight-unit dead band, which is also where the typical sample of attempt 19 and the
+ff, -40 C start-up cases sit. The next design step is a dead band with margin over the detector's
+idle current, before the guard is drawn again.
+
 The entries below come from the boost's second design pass. Unless a ``signoff`` run is named, the
 figures come from one-off ngspice decks on the schematic (the kit's corner models, nominal devices or
 the named mismatch sample, not committed), with the same sources, decap and load as the
@@ -270,6 +308,11 @@ the kit's corner models, nominal devices).
   208 mV of overshoot at typ and fast, and the collapse came back at fast with six sink fingers. The
   regulator's rows stay on the schematic without these loads until the boost is redesigned, and the
   case is listed in ``signoff/pending``.
+- **Magic's rhigh generator leaves nSD (7/0) and EXTBlock (111/0) out of its GDS.** signoff's LVS
+  then finds no resistor in the drawn guard. On the branch ``guard-drawn``, ``layout/slow_resistor.py``
+  draws RS with the kit's PCell in KLayout and Magic reads that cell read-only, which writes it as it
+  is. At a 0.9 um pitch the segments' pSD and EXTBlock left 0.04 um gaps (pSD.b, EXTB.b); at 0.8 um
+  they merge.
 - **Removing the ring alone left LU.b met.** Every NMOS row has its own P+ tie strip, so the planted
   layout fault leaves out the whole substrate tie drawing (ring and strips), the slip of a tap
   procedure that draws nothing; the rule script then reports 50 LU.b violations.
