@@ -1,0 +1,32 @@
+Mekvo model over a long seeded load sequence
+.include ldo_fit.inc
+.include load.inc
+
+* SUPPLY, REFERENCE, LOAD
+Vsup vsrc 0 PWL(0 0 10u {vdd})
+Rsup vsrc vin 0.5
+Vref vref_src 0 0.6
+Rref vref_src vref 10k
+Nldo vin 0 vref vout ldo_fit
+xdecap vout 0 cap_cmim w=577u l=577u
+Bload vout 0 I=v(ictl)*1m*tanh(max(v(vout),0)/0.05)
+
+* With steps up to 20 ns the run stopped in the first train at 10 uA (time step too small)
+.tran 5n {tstop} 0 5n
+
+.control
+pre_osdi ldo.osdi
+set num_threads=1
+save v(vout)
+run
+meas tran vlight avg v(vout) from=140u to=150u
+meas tran vlow min v(vout) from=150u
+meas tran vhigh max v(vout) from=150u
+if abs(vlight - 1.2) > 0.025
+  echo "no figure: VOUT out of range before the first edge"
+else
+  let worst = max(vlight - vlow, vhigh - vlight)*1000
+  echo "worst_dev_mv = $&worst"
+end
+.endc
+.end

@@ -59,6 +59,9 @@ every rule of its plan (see below).
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, gathers the figures below with their minimum, typical and maximum
+over the corners, and the area.
+
 Figures from one `signoff run signoff/mekvo.toml` of this revision. Every bench simulates the
 extracted core (`ldo_ea` with `ldo_boost`, drawn by `layout/core.tcl`, C-only extraction by
 Magic), and the other cells (`ldo_bias`, `ldo_guard`, `ldo_pass`, `ldo_divider`) from their
@@ -80,7 +83,7 @@ row as judged "on the schematic", because the cells around the core have no layo
 | PSRR at 100 kHz, 1 mA (stretch) | at least 26 dB | **12.8 dB, unmet** | 10.6 dB (slow) |
 | VOUT error 100 us after a 10 us VIN ramp | within 25 mV | -3.3 mV | -3.3 mV (fast) |
 | Bias branch after the ramp | at least 100 nA | 254.8 nA | 133.4 nA (slow) |
-| Model against transistors | within 20 % | not built | |
+| Model against transistors | within 20 % | 7.51 % (`model` bench alone, `signoff sim` at typical) | |
 
 The project's own rows, from the same run:
 
@@ -110,6 +113,40 @@ the source from cancelling the sink on the recovery. It misses the crossings whe
 mismatch, train and charge rows, the start-up peak at fast and the boost loop's margins.
 `doc/design_notes.md` (Boost, Crossings, Layout) gives the causes and the attempts, and
 `doc/design_review.rst` the review rows.
+
+## Model
+
+`model/ldo.va` is a continuous-time Verilog-A model of the regulator (compiled by OpenVAF) with the
+ports VIN, VSS, VREF and VOUT. It has the error amplifier's tail following the pass current, the
+gate node with Cm, a smooth law for the pass device, the divider, the boost as a smooth rectifier of
+the coupled current with its gains, dead bands, decay and reach, the guard's slow copy, and the
+quiescent current. `model/fit.tcl` takes its parameters from the block benches at one corner, and
+the `model` bench runs the block benches, the transistors' step, the fit and the model's step.
+
+| Corner | Model undershoot / overshoot | Transistors (extracted core) | Disagreement |
+|---|---|---|---|
+| typ | 133.7 / 100.5 mV | 130.5 / 108.7 mV | 7.5 % |
+| slow | 132.5 / 106.4 mV | 148.6 / 130.6 mV | 18.5 % |
+| fast | 163.9 / 138.2 mV | 146.3 / 143.9 mV | 12.0 % |
+
+These come from `signoff sim signoff/mekvo.toml model` at each corner; signoff judges the model at
+typical only, where the agreement row asks for 20 % and we aim at 10 %. At slow and fast the
+transistors' sink starts later than the model's, which has no delay for node A to reach MON's
+threshold.
+
+`make sequence` runs the model over 1000 load edges between 10 uA and 5 mA (seed 7: dwells of 2 to
+40 us and trains at 1 us period) and the transistors over the first 20 edges of the same sequence,
+at typical. Its last run gave:
+
+| Run | Edges | Worst deviation | Run time |
+|---|---|---|---|
+| model | 1000 | 156.9 mV | 14.1 s |
+| transistors (extracted core) | 20 | 164.0 mV | 23.2 s |
+
+The deviations are taken from VOUT's level before the first edge. Run times move with the machine's
+load (an earlier run of the same target gave 10.7 s and 28.2 s). With steps of up to 20 ns the
+model's run stopped in the first train at 10 uA (time step too small), so its deck takes steps of at
+most 5 ns.
 
 ## Core layout
 
@@ -148,12 +185,16 @@ Open items are listed in `signoff/pending`, which CI prints.
 `build/layout/ldo_core.gds`; `make picture` redraws `doc/core_layout.png`. `make test` is the test
 command: it runs the project's own tests (`tclsh tests/run.tcl`), prints the open items and then
 runs `signoff run` on every configuration in `signoff/`. `make blocks` runs the block benches.
+`make model` compiles the Verilog-A model into `build/model/ldo.osdi`, and `make model_params` refits
+its typical parameter set `model/ldo_typ.inc` from the block benches. `make sequence` runs the long
+load sequence of the model section.
 `.ci/run` installs the Debian packages it uses and runs `make test`.
 
 Tools the project needs:
 - `signoff`, the sign-off command installed on the machine. Only SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - xschem, ngspice 45, and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+- OpenVAF, which compiles `model/ldo.va` for ngspice.
 - KLayout (batch mode) for `layout/rules.drc`, our own LU.b and wide-metal spacing check, and
   Magic, which draws the test cases of that check.
 - Tcl 8.6 with tcllib, make and patch (installed by `.ci/run`).
@@ -164,8 +205,9 @@ Tools the project needs:
 |---|---|
 | `xschem/` | the leaf cells; `gen/ldo_boost.tcl`, `gen/ldo_guard.tcl` and `gen/ldo_divider.tcl` type out the schematics and symbols of those three cells through `gen/table.tcl` |
 | `src/` | `ldo_open.spice` (DRV and GATE apart), `ldo.spice` (joined) and `ldo_core.spice` (the drawn core) |
-| `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, and the block benches in `blocks/` |
+| `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, the model's step and sequence decks (`model_step.sp`, `sequence_model.sp`, `sequence_transistors.sp`), and the block benches in `blocks/` |
 | `layout/` | `core.tcl` (the core's layout), `picture.py` (draws `doc/core_layout.png`) and `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |
+| `model/` | `ldo.va` (the behavioural model), `fit.tcl` (its parameters from the block benches), `bench.tcl` (the `model` command bench), `ldo_typ.inc` (the fitted typical set), and `sequence.tcl` and `sequence_run.tcl` (the long load sequence) |
 | `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, `core.toml` (the drawn core), and `pending` |
 | `tests/` | the project's own tests, their inputs in `cases/`, and the planted layout fault in `faults/` |
-| `doc/` | `design_review.rst` and `design_notes.md` |
+| `doc/` | `datasheet.md`, `design_review.rst` and `design_notes.md` |

@@ -319,6 +319,45 @@ the kit's corner models, nominal devices).
 - **Magic's generator gave MRK (0.3u/0.45u) Metal1 pads that fail M1.d and M1.b.** It is drawn
   without the generator's Via1 and led out on Metal1.
 
+## Model
+
+Figures are from ``signoff sim signoff/mekvo.toml model`` at the named corner unless a deck is named.
+
+- **A linearly decaying detector fired both paths too early.** With the boost's detector as a linear
+  rectifier with a fixed decay, the model's undershoot and overshoot at typ were 8 % above and 15 %
+  below the transistors', and 26 % off at fast. The detector is now exponential in its swing, as the
+  common-gate pair is, and its time constant is given at 1 V/us of VOUT. The fitted gains (3.8 and
+  10.2 at typ) then land near the mirrors' ratios of 4 and 12, and the agreement at typ is 7.5 %.
+- **The model still disagrees by 18.5 % at slow and 12.0 % at fast.** The transistors' sink starts
+  later than the model's, most at slow, where node A has to slew up to MON's threshold before the
+  sink conducts. The model has no such delay, and a different detector idle current did not help.
+  signoff judges the model at typical only.
+- **The model could start stuck with VOUT at VIN.** Two fitted parameter sets that differed by
+  1e-17 A in the idle current gave a regulating start and a stuck one. While VIN ramped, one side
+  of the driver reversed and drove the gate to about -1000 V, from where it never came back. Each side
+  now only pushes its own way (a smooth rectifier of its current), and the fitted typical set gives
+  the same step as before (133.7 / 100.5 mV).
+- **A boost that couples nothing could not be fitted.** With CB's lower plate on VSS the boost bench
+  reads about 0 pF of charge gain and a decay of -31 ns, and the fit stopped. Below 0.05 pF each way
+  the fit now sets both gains to zero, so the model shows the slip (566.8 mV of undershoot, against
+  566.8 mV for the extracted core, ``model_step`` deck with the faulty set).
+- **The long sequence stopped in its first train.** With time steps of up to 20 ns the model's run
+  stopped in a 1 us train at 10 uA (time step too small); at 5 ns it runs the 1000 edges.
+
+## Faults
+
+- **A unit slip in the drawn Cm is hard to draw at all.** A factor of 1000 moves the unit's side by
+  about 31.6, to 0.70 or 695 um, both outside the cap_cmim generator's 2 to 30 um, so the generator
+  clamps it and the joining strips of ``cap_array`` no longer meet its plates. The slip we plant
+  (``comp_units``) sizes the unit by the generator's own value field, written in pF where the
+  generator reads fF. The units shrink to 2 um and Cm to about 30 fF, and ``pm`` misses by a wide
+  margin (-48.8 deg at typ and 5 mA, ``signoff sim`` on the patched copy). The kit's DRC also flags
+  TM1.a on that drawing. A unit kept at 30 um by the script instead made Cm overlap CB and short GATE
+  to VOUT, which leaves nothing to extract.
+- **A layout-only ``boost_open`` did not reach the model.** The model's boost is fitted from the
+  boost's block bench on the schematic, so the planted slip puts CB's lower plates on VSS in the
+  device table, the schematic and the layout alike, which also keeps LVS clean.
+
 ## Bias
 
 - **The fast/slow spread was 2.18 and 0.51.** M1 at 4u/2u sat in moderate inversion. At 16u/2u
