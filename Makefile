@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist model model_params sequence layout picture test blocks clean
+.PHONY: all netlist model model_params sequence curves layout picture test blocks clean
 BLOCK_BENCHES := bias boost pass divider
 .DELETE_ON_ERROR:
 
@@ -43,6 +43,10 @@ model_params: netlist
 	  $(foreach bench,bias pass divider boost iq,$(bench)=$(MODEL_RUNS)/$(bench)/typ/run.log) \
 	  $(foreach load,10u 1m 5m,loop_$(load)=$(MODEL_RUNS)/loop/typ_iload_$(load)/run.log \
 	    loop_$(load)=$(MODEL_RUNS)/loop/typ_iload_$(load)/post.log)
+
+# datasheet curves into doc/curve_*.png, through signoff sim and gnuplot (Debian's gnuplot-nox)
+curves: netlist model layout
+	tclsh doc/curves/run.tcl
 
 # long load sequence: the model over 1000 edges beside the transistors over the first 20
 sequence: netlist model layout

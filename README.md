@@ -187,7 +187,7 @@ command: it runs the project's own tests (`tclsh tests/run.tcl`), prints the ope
 runs `signoff run` on every configuration in `signoff/`. `make blocks` runs the block benches.
 `make model` compiles the Verilog-A model into `build/model/ldo.osdi`, and `make model_params` refits
 its typical parameter set `model/ldo_typ.inc` from the block benches. `make sequence` runs the long
-load sequence of the model section.
+load sequence of the model section, and `make curves` draws the datasheet's curves (it needs gnuplot).
 `.ci/run` installs the Debian packages it uses and runs `make test`.
 
 Tools the project needs:
@@ -210,4 +210,4 @@ Tools the project needs:
 | `model/` | `ldo.va` (the behavioural model), `fit.tcl` (its parameters from the block benches), `bench.tcl` (the `model` command bench), `ldo_typ.inc` (the fitted typical set), and `sequence.tcl` and `sequence_run.tcl` (the long load sequence) |
 | `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, `core.toml` (the drawn core), and `pending` |
 | `tests/` | the project's own tests, their inputs in `cases/`, and the planted layout fault in `faults/` |
-| `doc/` | `datasheet.md`, `design_review.rst` and `design_notes.md` |
+| `doc/` | `datasheet.md` with its curves (`curves/run.tcl` and the gnuplot scripts beside it draw `curve_*.png`), `design_review.rst` and `design_notes.md` |

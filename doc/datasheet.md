@@ -115,8 +115,26 @@ smaller.
 
 ## Curves
 
-The main curves (the load step at the three corners with the model beside the transistors, PSRR
-against frequency, loop gain and phase at the three loads, start-up and the train) are not drawn yet.
-The core layout is below, drawn by `make picture`.
+The curves come from `make curves` (doc/curves/run.tcl), which runs each bench through
+`signoff sim signoff/mekvo.toml` at the three corners on the extracted core, reruns its deck in a copy
+that writes the waveform, and draws it with gnuplot. The model's curves use the parameter set that
+the `model` bench fits at the same corner.
+
+![Load step](curve_step.png)
+
+The model follows the peaks of both edges but not the transistors' dip below 1.2 V after the falling
+edge (the rebound of 55 to 72 mV), nor the ringing after the rising edge at typ and fast.
+
+![PSRR](curve_psrr.png)
+
+![Start-up](curve_startup.png)
+
+The start-up curve is at 1 mA. At 10 uA and fast, VOUT peaks at 1.581 V during the ramp, above the
+1.35 V of the own row (see the open items).
+
+![Train](curve_train.png)
+
+The loop gain and phase at the three loads are not drawn yet; the phase margins are in the table
+above.
 
 ![Core layout](core_layout.png)
