@@ -15,21 +15,7 @@ proc fail {reason} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root bench files.tcl]
 
 # HEADER
 # The typical corner of signoff/mekvo.toml, with its simulator options

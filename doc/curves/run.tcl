@@ -11,21 +11,7 @@ proc fail {reason} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root bench files.tcl]
 
 # SIGNOFF RUN
 # Returns the folder of the bench's run at the corner. signoff sim exits 1 when a row is missed,
