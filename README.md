@@ -136,15 +136,15 @@ threshold.
 
 `make sequence` runs the model over 1000 load edges between 10 uA and 5 mA (seed 7: dwells of 2 to
 40 us and trains at 1 us period) and the transistors over the first 20 edges of the same sequence,
-at typical. Its last run gave:
+at typical. Three runs of it gave the same deviations:
 
 | Run | Edges | Worst deviation | Run time |
 |---|---|---|---|
-| model | 1000 | 156.9 mV | 14.1 s |
-| transistors (extracted core) | 20 | 164.0 mV | 23.2 s |
+| model | 1000 | 156.9 mV | 10.7 to 14.1 s |
+| transistors (extracted core) | 20 | 164.0 mV | 23.2 to 28.2 s |
 
 The deviations are taken from VOUT's level before the first edge. Run times move with the machine's
-load (an earlier run of the same target gave 10.7 s and 28.2 s). With steps of up to 20 ns the
+load, which other simulations shared during these runs. With steps of up to 20 ns the
 model's run stopped in the first train at 10 uA (time step too small), so its deck takes steps of at
 most 5 ns.
 
