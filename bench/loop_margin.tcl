@@ -100,6 +100,17 @@ foreach previous [lrange $raw_phases 0 end-1] current [lrange $raw_phases 1 end]
     lappend phases [expr {[lindex $phases end] + $step}]
 }
 
+# TABLE
+# With LOOP_TABLE set, |T| and the unwrapped phase are written there for the datasheet's curve
+if {[info exists env(LOOP_TABLE)] && $env(LOOP_TABLE) ne ""} {
+    set channel [open $env(LOOP_TABLE) w]
+    puts $channel "# frequency_hz magnitude_db phase_deg"
+    foreach frequency $frequencies magnitude $magnitudes_db phase $phases {
+        puts $channel [format "%.6e %.4f %.4f" $frequency $magnitude $phase]
+    }
+    close $channel
+}
+
 # GAIN CROSSOVER
 if {[lindex $magnitudes_db 0] <= 0.0} {
     give_up "|T| is not above 1 at the lowest frequency, so the crossover is at the first point"

@@ -108,6 +108,26 @@ check two_pole_ugf {$ugf ne "" && abs($ugf / 78.615 - 1.0) <= 0.02} {ugf_khz '$u
 check two_pole_t1k {$t1k ne "" && abs($t1k - 39.96) <= 0.05} {t1k_db '$t1k'}
 check two_pole_no_gm {[figure $output gm_db] eq ""} {gm_db printed for a two-pole loop}
 
+# TABLE FOR THE CURVE
+# The same loop written out: 60 dB and 0 deg at the lowest point, and at 1 kHz 39.96 dB with
+# -atan(10) - atan(0.01) = -84.86 deg
+set table [file join $work two_pole_table.txt]
+set env(LOOP_TABLE) $table
+lassign [run_script [write_file two_pole_table.txt [tian_rows two_pole]]] code output
+unset env(LOOP_TABLE)
+set rows {}
+foreach line [split [read_file $table] "\n"] {
+    if {[regexp {^([0-9.e+-]+) ([0-9.e+-]+) ([0-9.e+-]+)$} $line -> frequency magnitude phase]} {
+        lappend rows [list $frequency $magnitude $phase]
+    }
+}
+set first [lindex $rows 0]
+set at_1k [lindex $rows 200]
+check table_rows {$code == 0 && [llength $rows] == 401} {exit $code, [llength $rows] rows}
+check table_low_end {abs([lindex $first 1] - 60.0) <= 0.01 && abs([lindex $first 2]) <= 0.1} {first row $first}
+check table_at_1k {abs([lindex $at_1k 0] - 1e3) <= 1e-6 * 1e3 && abs([lindex $at_1k 1] - 39.96) <= 0.02
+    && abs([lindex $at_1k 2] + 84.86) <= 0.05} {row at 1 kHz $at_1k}
+
 # THREE EQUAL POLES
 # A0 4 at 1 kHz each: |T| = 1 where 1 + x^2 = 4^(2/3), x = 1.2328, so
 # pm = 180 - 3 atan(x) = 27.14 degrees; the phase is -180 at x = sqrt(3),

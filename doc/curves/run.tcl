@@ -81,6 +81,18 @@ foreach corner $corners {
         [file join $out psrr_$corner.dat]
 }
 
+# LOOP GAIN
+# The loop bench leaves the probe's readings in tian.txt; the margin script turns them into T
+set loop [file dirname [simulate loop typ]]
+foreach load {10u 1m 5m} {
+    set folder [file join $loop typ_iload_$load]
+    set table [file join $out loop_typ_$load.dat]
+    if {[catch {exec env LOOP_TABLE=$table tclsh bench/loop_margin.tcl [file join $folder tian.txt]} message]
+            || ![file exists $table]} {
+        fail "no loop gain table at $load ($message)"
+    }
+}
+
 # PLOTS
 foreach script [lsort [glob doc/curves/*.gp]] {
     if {[catch {exec gnuplot -e "data='$out'" $script 2>@1} message]} {

@@ -205,7 +205,7 @@ Tools the project needs:
 |---|---|
 | `xschem/` | the leaf cells; `gen/ldo_boost.tcl`, `gen/ldo_guard.tcl` and `gen/ldo_divider.tcl` type out the schematics and symbols of those three cells through `gen/table.tcl` |
 | `src/` | `ldo_open.spice` (DRV and GATE apart), `ldo.spice` (joined) and `ldo_core.spice` (the drawn core) |
-| `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl`, the model's step and sequence decks (`model_step.sp`, `sequence_model.sp`, `sequence_transistors.sp`), and the block benches in `blocks/` |
+| `bench/` | the regulator's decks (with `train.sp` and `boost_loop.sp`, the loop while a boost path conducts), `loop_margin.tcl` (which also writes the loop gain for the datasheet), `complex.tcl` and `files.tcl` (shared script helpers), the model's step and sequence decks (`model_step.sp`, `sequence_model.sp`, `sequence_transistors.sp`), and the block benches in `blocks/` |
 | `layout/` | `core.tcl` (the core's layout), `picture.py` (draws `doc/core_layout.png`) and `rules.drc`, the LU.b and wide-metal spacing check in KLayout's DRC language |
 | `model/` | `ldo.va` (the behavioural model), `fit.tcl` (its parameters from the block benches), `bench.tcl` (the `model` command bench), `ldo_typ.inc` (the fitted typical set), and `sequence.tcl` and `sequence_run.tcl` (the long load sequence) |
 | `signoff/` | `mekvo.toml`, the locked `mekvo.limits.toml`, `core.toml` (the drawn core), and `pending` |

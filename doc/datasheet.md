@@ -134,7 +134,9 @@ The start-up curve is at 1 mA. At 10 uA and fast, VOUT peaks at 1.581 V during t
 
 ![Train](curve_train.png)
 
-The loop gain and phase at the three loads are not drawn yet; the phase margins are in the table
-above.
+![Loop gain](curve_loop.png)
+
+The loop gain is broken between the driver and the pass gate (Tian's method, the `loop` bench at
+typical), and `bench/loop_margin.tcl` writes its magnitude and phase for the curve.
 
 ![Core layout](core_layout.png)
