@@ -37,7 +37,7 @@ proc header {} {
 # Writes the deck with the header after its title, the load and the stop time, runs ngspice in
 # its own folder and returns {worst_dev_mv seconds}
 proc run_deck {name deck edges extra} {
-    global out seed env
+    global out seed
     set folder [file join $out $name]
     file delete -force $folder
     file mkdir $folder
@@ -51,11 +51,9 @@ proc run_deck {name deck edges extra} {
     foreach {source target} $extra {
         file copy -force $source [file join $folder $target]
     }
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    file copy -force $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder
 
     set start [clock milliseconds]
-    set status [catch {exec env PDK=ihp-sg13g2 sh -c "cd $folder && ngspice -b run.sp > run.log 2>&1"} message]
+    set status [catch {run_ngspice $folder run.log} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set log [read_file [file join $folder run.log]]
     if {$status} {

@@ -33,7 +33,6 @@ proc simulate {bench corner} {
 # Copies a run folder, applies {pattern replacement} edits to its deck, each of which must match
 # once, runs ngspice there and returns the path of the data file
 proc rerun {folder edits data} {
-    global env
     set copy $folder.curve
     file delete -force $copy
     file copy $folder $copy
@@ -46,9 +45,7 @@ proc rerun {folder edits data} {
         }
     }
     write_file $deck $text
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    file copy -force $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $copy
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd $copy && ngspice -b run.sp > curve.log 2>&1"} message]} {
+    if {[catch {run_ngspice $copy curve.log} message]} {
         fail "ngspice stopped in $copy ($message)"
     }
     set path [file join $copy $data]
