@@ -7,7 +7,9 @@ review, after the first whole circuit was simulated, worked through the boost as
 (rows 13 to 17), the boost's second design pass was reviewed in turn (rows 18 to 26), and so was
 its third pass, with the opposite-path block and the regulator judged on the extracted core (rows
 27 to 40), and so was the attempt to draw the guard into the core with a hold-off in the boost
-(rows from 41). Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
+(rows 41 to 49). A fourth review of the plan, after the landed boost was measured on the extracted
+core, moved the choice of sign from the boost to the amplifier (rows 50 to 54), and the first
+schematic cut of that steered boost was reviewed in turn (rows 55 to 64). Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
 a fix that is not made yet says so.
 
 .. list-table::
@@ -349,7 +351,7 @@ a fix that is not made yet says so.
      - None needed.
      - ``boost`` block bench, ``static``, ``pm``
    * - 41
-     - Review of the guard drawn into the core with the boost's hold-off (branch ``guard-drawn``):
+     - Review of the guard drawn into the core with the boost's hold-off (on a branch that did not land):
        the source's half of the hold-off sits at its trip point at rest. MID copies DN's idle
        current, which is at 87 % of the source's eight-unit dead band, so J is only 0.05 to 0.37 V
        below VIN at the nominal corners and up to 1.11 V in ff, -40 C mismatch, and it blocks the
@@ -418,3 +420,115 @@ a fix that is not made yet says so.
      - none
      - None needed.
      - ``signoff run signoff/core.toml`` on the branch; ``boost_loop``, ``startup``
+   * - 50
+     - A full-wave detector also fires on VOUT's return while the error keeps its first sign: coming
+       back from -100 mV it adds 1.4 to 1.5 pC of sink where 0.29 pC is needed, the gate ends
+       0.28 to 0.32 V past its 5 mA level, the rebound is 67 to 84 mV and a 50 mV ring lobe
+       re-arms the boost.
+     - serious
+     - Each detector half is the tail of a steering pair on FB and VREF and reaches BN only while the
+       error has that half's sign (prototype, not yet in the cells).
+     - Prototype decks (design notes, Steered boost): rebound after the falling edge 31.6 mV at typ
+       and 76.3 mV at slow, so not yet met; no signoff row yet
+   * - 51
+     - A boost that follows the slope while the pair is switched is the injection loop again, K near
+       24 pF, crossing near 100 MHz at 5 mA; a loop row with I_B forced by an ideal source cannot
+       see it.
+     - serious
+     - A fast-attack hold released when VOUT turns, and a boost loop bench broken at BST. Neither
+       is built yet.
+     - None yet
+   * - 52
+     - Gain k from parallel copies of the offset-sized mirrors puts NB near 5.6 MHz and NP near
+       3.6 MHz, so PM while boosted is 7 to 22 degrees; short mirrors in the offset path give about
+       47 mV of static error.
+     - fatal
+     - The prototype takes k from a separate boost pair on TB with short gain-4 mirrors that idle at
+       rest; sinking its pull-up into the landed M11/M12 mirror instead rang for 100 us, which
+       confirms the finding.
+     - Prototype decks (design notes, Steered boost)
+   * - 53
+     - Start-up at ff, 105 C, 10 uA: once FB passes VREF the gate needs 0.65 uA to follow the ramp
+       and the rest pull-up gives 0.3 uA, so VOUT peaks near 1.45 V.
+     - serious
+     - An error-keyed share of BST from the pair's branch imbalance, with a dead zone. The prototype
+       peaked at 1.532 V without it and 1.312 V with it.
+     - Prototype ``startup_peak`` decks at fast, typ and slow
+   * - 54
+     - At the end of the falling edge at 0.1 mA, 15 uA of pull-up crosses at 2 to 3 MHz against a 0.7
+       to 1 MHz output pole, so a 30 degree row at the peak boost level cannot pass.
+     - serious
+     - The light-load loop row is to be judged at the level left 80 ns after the edge, with the
+       boost bench's decay figure. Neither bench is built yet.
+     - None yet
+   * - 55
+     - The change quoted step figures of one parameter set (slow 117 / 153 mV, fast 138 / 150 mV)
+       and margins of another; the set with the margins gave 163.8 mV of overshoot at slow and
+       175.8 mV at fast, and the set with the steps gave 38.0 deg at fast and 10 uA.
+     - fatal
+     - The design notes give each figure with its own set. The later cut with the error-keyed share
+       gives 142.0 mV at slow and 102.5 mV at fast with 49.2 deg at fast and 10 uA.
+     - Prototype ``step`` and ``loop`` decks
+   * - 56
+     - The pull-up boost arrives 90 to 125 ns after VOUT's first 10 mV (20 ns wanted at slow),
+       peaks after VOUT turns, delivers 260 to 540 % of the edge's charge on the return and still
+       drives 12.4 to 18.0 uA 80 ns after the turn. At ss, 105 C it parks the gate 67 mV under VIN and
+       VOUT falls 397 mV below its final value.
+     - fatal
+     - Not fixed. A release from the currents the steering pairs now send to VSS, and a sensed drive
+       on the rising side, are the next steps. With the error-keyed share the fall at ss, 105 C is
+       176.2 mV.
+     - Prototype ``step`` deck at ss, 105 C
+   * - 57
+     - Train of twenty edges at ss, 105 C and at ff, 105 C, 1.62 V: 166.6 and 181.2 mV.
+     - serious
+     - Same cause as row 56.
+     - Prototype ``train`` decks
+   * - 58
+     - Start-up peak at 10 uA over 1.35 V at fast, typ, ff at 1.62 V and ff at -40 C (1.43 to
+       1.53 V).
+     - fatal
+     - The error-keyed share (row 53).
+     - Prototype ``startup_peak`` decks
+   * - 59
+     - The rest current decides the margin: PM at fast and 10 uA is 46.8 deg with BST at 3 nA, 45.5
+       and 43.4 deg at 4.1 and 6.3 nA, and 51.6 deg with the boost starved; a 1 to 1.5 sigma sample
+       of the BN rest current would go under 45 deg.
+     - serious
+     - A 5 nA clamp reference gives 1.4 nA and 49.2 deg. The short mirrors still need a bleed above
+       their idle, and the threshold a replica of longer devices. Not done.
+     - Prototype ``loop`` decks; no mismatch run of the margin yet
+   * - 60
+     - The short mirrors are not idle at rest (3.5 to 35 nA each way into DRV at 10 uA over the
+       corners), so their mismatch moves VOUT at 10 uA: a 50 % wider pull-up output took it from
+       -2.3 to -12.7 mV at fast.
+     - serious
+     - Not fixed. The later cut confirms it: two of 30 samples at fast rest 38 and 26 mV low.
+     - Prototype ``reg`` decks; 30 mismatch samples of the ``step`` deck at fast
+   * - 61
+     - The boost pair runs in strong inversion at the peak and both sides conduct (139 uA down and
+       91 uA up at typ with FB 59 mV below VREF), so the net drive is 21 % of the gross against 70 %
+       from the tanh law.
+     - serious
+     - A cap on TB, or a pair wide enough for weak inversion at the peak. Not done.
+     - Prototype ``step`` deck at typ with the boost pair's currents saved
+   * - 62
+     - At slow the peak leaves 0.09 to 0.14 V across MBT, MPM and MRPC, so the boost is limited by
+       headroom and not by a designed limit.
+     - minor
+     - The cap on TB of row 61 sets the limit. Not done.
+     - Prototype ``step`` deck at slow
+   * - 63
+     - FB follows VOUT by 0.76 to 0.85 over 20 to 80 mV of travel, and by 0.58 to 0.61 while TB
+       jumps, through the boost pair's gate coupling.
+     - minor
+     - Not fixed; C_ff is to be sized in the loop bench once the pair is final.
+     - Prototype ``step`` decks
+   * - 64
+     - Checked with no fault found: a 1 MHz ring of 17 to 21 mV at 0.1 mA does not re-arm the boost
+       (BST moves by under 0.1 nA), PM at 10 uA is over 45 deg at six corners, the undershoot is
+       within 150 mV at every corner run, settling within 10 us, the train within 150 mV at fast and
+       slow, and every run ended regulating with the bias running.
+     - none
+     - None needed.
+     - Prototype decks, nominal devices

@@ -158,8 +158,8 @@ error with the bias cell, guard, pass device and divider around the extracted co
 28174 um2 (161.6 um by 173.2 um), from signoff. Our own rule script finds no LU.b or wide-metal
 spacing violation on it. `ldo_guard` is not drawn. Drawn into the core, its wiring took the
 locked undershoot at fast to 152.2 mV, and the boost has too little margin for a resizing that
-holds under mismatch (design notes, Boost, Drawing the guard). That drawing is kept on the branch
-`guard-drawn`.
+holds under mismatch (design notes, Boost, Drawing the guard). That drawing was made on a branch
+that did not land and is not in this repository.
 
 ![Core layout](doc/core_layout.png)
 

@@ -40,6 +40,104 @@ schematic simulations in ngspice; the run is named with each.
 
 ## Boost
 
+### Steered boost, first schematic cuts
+
+The boost is being changed so that the detector gives a magnitude and the amplifier chooses the
+sign. Before building it into the cells we took it through one-off ngspice decks on the schematic:
+a prototype netlist of ``ldo_ea`` and ``ldo_boost`` (not committed), the landed ``ldo_bias``,
+``ldo_pass`` and ``ldo_divider`` with C_ff added, estimated wire loads of 25 to 50 fF on every inner
+node of the boost and 90 fF on X (the drawn core's extracted wiring was 27 to 120 fF), and the
+regulator's own ``step``, ``train``, ``startup_peak``, ``loop``, ``psrr`` and ``iq`` decks. Figures are
+nominal devices unless a mismatch run is named. The landed design stays in the cells until the new
+one holds every locked row.
+
+The prototype's structure:
+
+- In ``ldo_ea``, a PMOS diode on BST receives the boost current I_B, and a copy (gain 3) is the tail
+  TB of a boost pair (16u/1u, gates on VREF and FB, own well). Its branches go into short gain-4
+  mirrors: the FB side pulls DRV down, the VREF side pushes it up through a short PMOS mirror. At rest
+  TB carries only what leaks through BST, so the short mirrors take no part in the offset.
+- In ``ldo_boost``, CB (6.1 pF) couples VOUT into the class-AB common-gate pair at X. The falling side
+  keeps the sensed gate drive (MSN into the SP mirror and the two-diode stack at G). Each half is
+  copied (gain 2) into the tail of its own steering pair on FB and VREF, which passes it to BN only
+  while the error has that half's sign and sends it to VSS otherwise.
+- BN is the expansive input: a sink of NBIAS units about 1.6 times BN's rest current, a diode that
+  takes the excess, and a replica-biased source follower that supplies the deficit, so BN rests just
+  under the diode's conduction instead of at 0 V. A copy of BN (gain 2) sinks I_B from BST.
+- An error-keyed share of BST, from two half-wave cells on copies of the pair's branches (NA, NB),
+  each with a small dead zone. Because it drives the boost pair, whose output goes as k I_TB tanh, its
+  drive goes as the square of the error near balance and it does not feed the main pair's own tail.
+- C_ff as two 22 to 24 um cap_cmim units across the divider's upper half.
+
+What failed, and what was done about it:
+
+- **The threshold on the steering tail collapsed it.** With the threshold sink on T1, the tail rested at
+  0.06 V and had to slew about 1 V on the small excess current, so the boost fired 140 ns into the
+  edge and the step was 263 / 291 mV at typ. The halves are now steered first and the threshold sits
+  on BN.
+- **X followed VOUT.** Without a sensed drive, X fell 75 mV while VOUT fell 82 mV in the first 60 ns
+  at typ, because a common-gate device in weak inversion needs tens of mV per e-fold of current. The
+  boost fired at 75 ns and the step was 176 / 174 mV at typ. The sensed drive on the falling side
+  brought the undershoot to 122 to 127 mV at typ. The rising side still has none.
+- **BN slewed from 0 V.** Below its threshold BN rested at 0.07 V and took about 50 ns to reach the
+  diode's conduction. The follower clamp cut this to about 30 ns (undershoot / overshoot at typ 118 /
+  131 mV, with the threshold still at the rest level of the next item).
+- **A threshold at the rest level let the boost idle.** With the sink equal to BN's rest current, BST
+  idled near 80 nA and the boost pair drove 0.1 to 0.4 uA each way into DRV at rest. The step met
+  150 mV with margin (slow 114 / 133 mV, fast 127 / 134 mV), but PM at 10 uA fell to 37 deg at typ and
+  30 deg at fast. At 1.6 times the rest level and a clamp reference of 10 nA, BST idles at 1 to 3 nA
+  and PM at fast and 10 uA is 46.8 deg (49.2 deg with a 5 nA reference), while the overshoot returned
+  to 164 mV at slow and 176 mV at fast. Rest suppression and onset trade against each other on BN,
+  because the swing BN must make is n U_T ln of the suppression ratio.
+- **The pull-up through the main PMOS mirror rang.** Sinking the boost pair's pull-up side into NP (the
+  landed M11/M12 mirror, biased at rest) instead of its own short PMOS mirror put the mirror's slow
+  pole into the boosted loop: VOUT rang for 100 us at typ and fast. Not kept.
+- **The rising half fires late.** On the falling-load edge at slow, BN crossed its threshold after
+  60 ns, and BST, TB, QA and QP took another 30 ns, so the pull-up arrived about 130 ns into the edge.
+- **The start-up peak needed the error-keyed share.** Without it the peak at fast and 10 uA was
+  1.532 V (1.477 V at typ). With it, 1.312 V at fast and 1.294 V at typ.
+- **The error-keyed share leaked at rest.** The pair's branches are not balanced at rest (about 15 nA
+  at fast and 10 uA), so BST idled at 10 nA and PM at fast and 10 uA fell to 40.5 deg. A dead zone of
+  a 0.3u/30u NBIAS sink on each half-wave node brought it back to 46.4 deg. At 1 and 5 mA the
+  imbalance is hundreds of nA and passes the fixed dead zone, so BST idles at 0.15 to 0.64 uA there.
+
+Figures of the latest cut (clamp reference 5 nA, threshold 1.6 times rest, error-keyed share with
+dead zone), nominal devices unless noted:
+
+| Case | Figure | Limit or target |
+|---|---|---|
+| step at typ / slow / fast | 97.0 / 116.2, 120.3 / 142.0, 106.1 / 102.5 mV | 150 mV |
+| step at ss, 105 C and ff, 105 C, 1.62 V | 144.8 / 150.5, 118.9 / 108.1 mV | 150 mV |
+| step at ff, -40 C | 69.1 / 86.4 mV | 150 mV |
+| rebound after the falling edge | 31.6 typ, 76.3 slow, 75.4 fast, 176.2 mV at ss, 105 C | 50 mV |
+| step over 30 mismatch samples at fast | 28 samples within 115.6 / 142.4 mV, 2 without a figure (VOUT at rest 38 and 26 mV low) | 150 mV, every sample |
+| train at slow / typ / fast | 145.3 / 99.3 / 108.8 mV | 150 mV |
+| start-up peak at 10 uA, fast / typ / slow | 1.312 / 1.294 / 1.269 V | 1.35 V |
+| PM at 10 uA, typ / slow / fast | 61.5 / 28.1 / 49.2 deg | 45 deg |
+| PM at 1 mA and 5 mA, worst | 54.5 deg (fast, 1 mA) | 45 deg |
+| BST at rest, 10 uA / 5 mA, fast | 1.4 nA / 644 nA | about 0 |
+| PSRR at 1 kHz, slow / typ | 50.5 / 61.0 dB | 45 dB |
+| iq at typ | 8.09 uA | 20 uA (stretch 10) |
+
+The cut before the error-keyed share (same threshold, clamp reference 10 nA) gave, over the same 30
+samples at fast, 7 undershoots over 150 mV (worst 179.1 mV) and 29 overshoots (worst 206.7 mV); its
+train was 146.0 / 126.5 / 147.1 mV at slow, typ and fast. A review of that cut (rows 55 to 64 of the
+review table) found the pull-up boost late and unreleased, so that at ss and 105 C it parked the gate
+60 mV under VIN and VOUT then fell 397 mV below its final value, and the boost pair in strong
+inversion at the peak with both sides conducting.
+
+What is left before the steered boost can replace the landed one:
+
+- a release: the currents the steering pairs now send to VSS flow exactly when VOUT turns back while
+  the error keeps its sign, and can discharge BN or BST;
+- a sensed drive on the rising side, or another way to fire the rising half within the 20 ns budget;
+- a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
+  current rather than be fixed, and the short mirrors need a bleed above their idle;
+- a cap on TB, so that the boost pair stays near weak inversion at the peak;
+- the margin at slow and 10 uA (28.1 deg), which was 63 to 68 deg in the cuts without the error-keyed
+  share;
+- then the mismatch runs at typ, slow and fast, the block benches of the new boost, the drawn core.
+
 ### Third pass, for the drawn wiring
 
 The second pass met the step rows on the schematic but collapsed once the core was drawn (Layout,
@@ -110,8 +208,8 @@ Attempts on the drawn wiring, in order (wired decks unless the extracted core is
 We drew ``ldo_guard`` into the core (RS from the kit's rhigh PCell, CS as a 2 x 2 cap_cmim array left
 of Cm, the two comparator rows above the boost) and ran the regulator's benches on the extraction of
 the whole cell. The boost could not take it, so the guard stays undrawn on this revision, with its
-schematic and estimated wire loads on QS and QK. The drawn version and its resizing are kept on the
-branch ``guard-drawn``. The step figures below are ``step`` decks on the extracted core, from
+schematic and estimated wire loads on QS and QK. The drawn version and its resizing were made on a
+branch that did not land, so they are not in this repository. The step figures below are ``step`` decks on the extracted core, from
 ``signoff sim`` or from its decks rerun by hand with an edited netlist, unless a ``signoff run`` is
 named.
 
@@ -309,8 +407,8 @@ the kit's corner models, nominal devices).
   regulator's rows stay on the schematic without these loads until the boost is redesigned, and the
   case is listed in ``signoff/pending``.
 - **Magic's rhigh generator leaves nSD (7/0) and EXTBlock (111/0) out of its GDS.** signoff's LVS
-  then finds no resistor in the drawn guard. On the branch ``guard-drawn``, ``layout/slow_resistor.py``
-  draws RS with the kit's PCell in KLayout and Magic reads that cell read-only, which writes it as it
+  then finds no resistor in the drawn guard. On the branch of that drawing, which did not land, a script
+  drew RS with the kit's PCell in KLayout and Magic reads that cell read-only, which writes it as it
   is. At a 0.9 um pitch the segments' pSD and EXTBlock left 0.04 um gaps (pSD.b, EXTB.b); at 0.8 um
   they merge.
 - **Removing the ring alone left LU.b met.** Every NMOS row has its own P+ tie strip, so the planted
@@ -373,6 +471,9 @@ Figures are from ``signoff sim signoff/mekvo.toml model`` at the named corner un
 
 ## Benches and tools
 
+- **A unit written after a brace expression was dropped.** In a prototype deck, ``w={2*gbo}u`` gave a
+  device metres wide, which leaked 12 uA into BST at rest and held VOUT 192 mV high at fast. The unit
+  goes inside the expression (``w={2u*gbo}``).
 - **The boost block bench printed nothing for one mismatch sample.** At slow, sample 10, its
   unloaded reference copy of the bias cell (used to split the bias current off the supply current)
   carried 3.9 nA at 100 us and 403 nA at 550 us, so its guard withheld every figure. The regulator's
