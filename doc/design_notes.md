@@ -126,11 +126,40 @@ review table) found the pull-up boost late and unreleased, so that at ss and 105
 60 mV under VIN and VOUT then fell 397 mV below its final value, and the boost pair in strong
 inversion at the peak with both sides conducting.
 
+Two later cuts, with the same decks:
+
+- **A release from the dumped currents.** The currents that the steering pairs sent to VSS go into a
+  diode whose copy sinks from BN, so BN sees the passed minus the dumped current minus a threshold of
+  two NBIAS units. The dumped side conducts when VOUT turns back while the error keeps its sign, which
+  makes it the release. Step at typ / slow / fast 115.8 / 107.3, 127.7 / 126.0, 135.5 / 101.2 mV,
+  rebound after the falling edge 27.4 / 46.1 / 70.4 mV, PM at 10 uA 58.5 / 67.7 / 46.4 deg. It still
+  misses at ss, 105 C (162.0 mV of undershoot, 168.4 mV of sag after the falling edge) and on the
+  train (155.4 mV at slow, 183.1 mV at ss, 105 C), and over 30 samples at fast 4 undershoots exceed
+  150 mV (worst 168.1 mV) and 3 samples give no figure. The sag at ss, 105 C is the gate driven to
+  1.266 V, above its 0.1 mA level, while VOUT returns at the load's 0.2 V/us with the error still
+  positive. The error-keyed share, which follows the error's magnitude, keeps pulling up in that
+  phase, and the light-load pull-down then needs 1 us to bring the gate back.
+- **A faster front end for both halves.** MCP is now 16u/0.5u with its gate and its replicas' on a node
+  GP held about 0.12 V above VSS by an rhigh string that carries only the replica currents, so the
+  rising side stays saturated and in weak inversion. Each half has its own threshold node (BNF, BNR),
+  gain 4 into its steering tail, and a threshold that is a copy of the other half's current, so the
+  ratio holds over the corners (1.6 to 2.1 measured) and the threshold falls while the input rises;
+  the other half's current rising when VOUT turns is also the release. No error-keyed share. Step at
+  typ / slow / fast 118.8 / 105.8, 114.2 / 119.2, 131.7 / 98.5 mV, at ss, 105 C 134.3 / 145.8 mV and at
+  ff, 105 C, 1.62 V 137.2 / 106.1 mV. BST idles at 0.40 nA at typ and 0.98 nA at fast, PM at 10 uA
+  61.3 deg at typ and 50.4 deg at fast, 69 to 86 deg at 1 and 5 mA, PSRR at 1 kHz 49.9 / 48.5 dB at
+  typ / slow, start-up peak at most 1.264 V, iq 6.63 uA. It misses the train at slow (177.3 mV) and at
+  ss, 105 C (202.4 mV). Over 30 samples at fast, the 23 that regulate stay within 136.2 / 114.2 mV,
+  but 7 ring at rest (5 to 41 mV peak to peak) or rest 65 mV high and 25 mV low, because a mismatch
+  of the cross copies moves the threshold onto the rest current. The operating point at slow and
+  10 uA does not converge (singular matrix in the GP string), so the loop and PSRR decks there take a
+  transient operating point.
+
 What is left before the steered boost can replace the landed one:
 
-- a release: the currents the steering pairs now send to VSS flow exactly when VOUT turns back while
-  the error keeps its sign, and can discharge BN or BST;
-- a sensed drive on the rising side, or another way to fire the rising half within the 20 ns budget;
+- a rest state that holds under mismatch: the cross-copied thresholds of the faster front end need a
+  margin that a 3 sigma sample keeps, and its GP string a DC path that the operating point finds;
+- a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast;
 - a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
   current rather than be fixed, and the short mirrors need a bleed above their idle;
 - a cap on TB, so that the boost pair stays near weak inversion at the peak;
