@@ -143,7 +143,7 @@ Two later cuts, with the same decks:
   GP held about 0.12 V above VSS by an rhigh string that carries only the replica currents, so the
   rising side stays saturated and in weak inversion. Each half has its own threshold node (BNF, BNR),
   gain 4 into its steering tail, and a threshold that is a copy of the other half's current, so the
-  ratio holds over the corners (1.6 to 2.1 measured) and the threshold falls while the input rises;
+  ratio holds over the corners (1.6 to 2.1 on an earlier cut with the same ratios) and the threshold falls while the input rises;
   the other half's current rising when VOUT turns is also the release. No error-keyed share. Step at
   typ / slow / fast 118.8 / 105.8, 114.2 / 119.2, 131.7 / 98.5 mV, at ss, 105 C 134.3 / 145.8 mV and at
   ff, 105 C, 1.62 V 137.2 / 106.1 mV. BST idles at 0.40 nA at typ and 0.98 nA at fast, PM at 10 uA
