@@ -155,11 +155,44 @@ Two later cuts, with the same decks:
   10 uA does not converge (singular matrix in the GP string), so the loop and PSRR decks there take a
   transient operating point.
 
+Two more cuts, and the new benches run on the prototype (``boost`` block bench, ``boost_loop`` broken
+at BST with the band reading of ``bench/loop_margin.tcl``, ``loop`` with I_B forced), typ unless named:
+
+- **Return rejection on the faster front end.** Each half's dumped current also sinks from its own
+  threshold node, so the return phase is rejected there as well as by the cross thresholds. Rebounds
+  fell to 0 / 2.0 mV at typ, 0 / 23.4 mV at slow and 0 / 12.7 mV at fast, with steps of 108.8 / 130.3,
+  122.9 / 130.5 and 128.5 / 135.2 mV; the train at slow stayed at 173.5 mV.
+- **Why the train misses at slow.** After each falling edge the excess charge on the 500 pF drains only
+  through the 0.1 mA load (80 mV takes 400 ns), so the pass device must stay off and the gate above its
+  0.1 mA level (1.02 to 1.06 V against 0.868 V) for most of the light phase. Each rising edge of the
+  train then starts with 0.15 V more gate travel, and the boost fires 70 ns in. Limiting the boost tail
+  made it worse: a series limiter of 16 to 40 PBIAS units under MBT gave 517 to 673 mV (it takes the
+  0.1 V of headroom TB has at slow), and an NBIAS limiter of 8 to 32 units on the BST line 344 to
+  596 mV.
+- **Block bench.** Onset 50.9 / 53.0 / 49.2 ns on the falling edge and 65.3 / 65.8 / 66.9 ns on the
+  rising one at typ / slow / fast, against 20 ns at slow. With the bench's own 80 ns edge the boost
+  peaks after VOUT turns, so the return carries 364 to 671 % of the growth charge on the falling edge.
+  Rest 0.17 to 0.44 nA, tail V_SD at the peak 0.11 V at slow.
+- **Boost loop** (5 mA, 100 mV of held error, 4 uA of coupled current): -1.6 deg and -0.86 dB. |T| is
+  -6 dB at low frequency, where the main loop holds VOUT, and above 1 from about 1.1 to 15 MHz. Half
+  the BST to TB gain gave -1.8 deg, gain k of 2 gave 20.9 deg and 14.3 dB, both together 25.5 deg and
+  8.6 dB, against 30 deg and 10 dB. With k of 2 the undershoot at slow is 159.8 mV, past the locked
+  step row.
+- **Main loop with I_B forced** at 15 uA: 20.7 deg at 1 mA and 26.2 deg at 5 mA (crossover 6 to 9 MHz);
+  at 0.1 mA with 0.36 uA (the level that gives 4.3 uA of drive) 36.1 deg. Gain k of 2 gave 27.0 deg at
+  1 mA, with half the BST to TB gain as well 28.9 deg.
+
+The step needs a large chain gain and both boosted loops a small one, which is the landed boost's own
+conflict. The hold is what should break it: a peak hold whose one-way element carries only the small
+leak at a conducting operating point has a slow small-signal pole, so it low-passes the boost loop,
+while a large edge still charges it fast. It is not built yet.
+
 What is left before the steered boost can replace the landed one:
 
 - a rest state that holds under mismatch: the cross-copied thresholds of the faster front end need a
   margin that a 3 sigma sample keeps, and its GP string a DC path that the operating point finds;
-- a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast;
+- a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast and
+  the boost loop and the boosted main loop reach 30 deg and 10 dB without losing the step;
 - a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
   current rather than be fixed, and the short mirrors need a bleed above their idle;
 - a cap on TB, so that the boost pair stays near weak inversion at the peak;
