@@ -185,7 +185,16 @@ at BST with the band reading of ``bench/loop_margin.tcl``, ``loop`` with I_B for
 The step needs a large chain gain and both boosted loops a small one, which is the landed boost's own
 conflict. The hold is what should break it: a peak hold whose one-way element carries only the small
 leak at a conducting operating point has a slow small-signal pole, so it low-passes the boost loop,
-while a large edge still charges it fast. It is not built yet.
+while a large edge still charges it fast.
+
+- **A follower hold on each threshold node (first hold attempt).** The diode on BNF and BNR became a
+  hold: a source follower from BN charges a hold node H, a device on H sinks BN's excess, and the copy
+  into BST takes its gate from H. H is discharged by the opposite half's dumped current, which is the
+  rest current at rest, nearly nothing while the excursion grows and large once VOUT turns back. It
+  made everything worse: undershoot / overshoot 173.8 / 181.2 mV at typ and 395.1 / 248.1 mV at slow,
+  and the boost loop -42.1 deg. BN must now climb two gate drops (the follower and the hold device)
+  before the hold conducts, which costs the onset most at slow. A hold without that level shift is
+  still to be found.
 
 What is left before the steered boost can replace the landed one:
 
