@@ -193,8 +193,13 @@ while a large edge still charges it fast.
   rest current at rest, nearly nothing while the excursion grows and large once VOUT turns back. It
   made everything worse: undershoot / overshoot 173.8 / 181.2 mV at typ and 395.1 / 248.1 mV at slow,
   and the boost loop -42.1 deg. BN must now climb two gate drops (the follower and the hold device)
-  before the hold conducts, which costs the onset most at slow. A hold without that level shift is
-  still to be found.
+  before the hold conducts, which costs the onset most at slow.
+- **The same hold behind a PMOS follower (second hold attempt).** A PMOS source follower on one bias
+  unit ahead of the NMOS follower puts H near BN, so the hold device acts as BN's diode while it
+  tracks. The level shift was gone, but the release through the opposite half's dumped current was
+  too slow: 246.8 / 163.8 mV at typ and 370.5 / 216.9 mV at slow, rebounds of 62.0 and 102.1 mV after
+  the rising edge, and the boost loop at typ still short of gain margin (-3.1 dB). A hold whose
+  release does not depend on the opposite half reaching its own threshold is the next thing to try.
 
 What is left before the steered boost can replace the landed one:
 
