@@ -10,7 +10,7 @@ Rsup vsrc vin 0.5
 Vref vref_src 0 0.6
 Rref vref_src vref 10k
 xbias vin 0 pbias nbias ldo_bias
-xcore vin 0 vref fb vout gate gate pbias ldo_core
+xcore vin 0 vref fb vout gate gate pbias bst bst ldo_core
 xpass vin gate vout ldo_pass
 xdiv vout fb 0 ldo_divider
 xdecap vout 0 cap_cmim w=577u l=577u

@@ -185,7 +185,7 @@ set device {
     MTHF {4 0.5 BNF DN VSS}
     MBNF {2 0.5 BNF BNF VSS}
     MKAF {0.6 0.5 VIN VK BNF}
-    MBOF {2 0.5 BST BNF VSS}
+    MBOF {2 0.5 BOOST BNF VSS}
     MDN  {4 0.5 DN DN VSS}
     MNM  {4 0.5 RP DN VSS}
     MRPD {3 0.5 RP RP VIN}
@@ -195,7 +195,7 @@ set device {
     MTHR {3 0.5 BNR DC VSS}
     MBNR {2 0.5 BNR BNR VSS}
     MKAR {1 0.5 VIN VK BNR}
-    MBOR {2 0.5 BST BNR VSS}
+    MBOR {2 0.5 BOOST BNR VSS}
     MPC  {3 0.5 DC DP VIN}
     MDC  {2 0.5 DC DC VSS}
     MKI  {0.3 30 VK PBIAS VIN}
@@ -361,7 +361,7 @@ set base 0.0
 set right 0.0
 set dummies 0
 set planning 0
-set to_edge {INP INN PBIAS GATE}   ;# port tracks that run out to the left edge
+set to_edge {INP INN PBIAS GATE BST BOOST}   ;# port tracks that run out to the left edge
 
 proc row {kind tie below above fingers} {
     set row_base $::base
@@ -744,7 +744,7 @@ via 1 [expr {$x + 1.2}] $y1
 foreach net {VIN VSS DRV} {
     label_port $net m4 $trunk_x($net) [tcl::mathfunc::max {*}$trunk_y($net)]
 }
-foreach net {INP INN PBIAS GATE} {
+foreach net {INP INN PBIAS GATE BST BOOST} {
     label_port $net m3 [expr {$edge_x + 0.1}] $track_y($net)
 }
 label_port VOUT m4 $cap_x [expr {$vout_y - 2.0}]

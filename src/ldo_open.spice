@@ -1,7 +1,7 @@
 * Mekvo LDO with the gate net split for loop-gain probing
 .subckt ldo_open VIN VSS VREF VOUT DRV GATE
 xbias VIN VSS PBIAS NBIAS ldo_bias
-xcore VIN VSS VREF FB VOUT DRV GATE PBIAS ldo_core
+xcore VIN VSS VREF FB VOUT DRV GATE PBIAS BST BST ldo_core
 xpass VIN GATE VOUT ldo_pass
 xdiv VOUT FB VSS ldo_divider
 
