@@ -201,6 +201,55 @@ while a large edge still charges it fast.
   the rising edge, and the boost loop at typ still short of gain margin (-3.1 dB). A hold whose
   release does not depend on the opposite half reaching its own threshold is the next thing to try.
 
+#### Why the rest state does not hold
+
+Measured on the faster front end with 0 V probes around each threshold node (prototype decks at fast,
+0.1 mA, averages over 10 us before the edge):
+
+| | Input into BNF | Threshold | Margin | BST | Into DRV, down / up | FB - VREF |
+|---|---|---|---|---|---|---|
+| nominal | 762 nA | 977 nA | 1.28 | 0.99 nA | 11 / 13 nA | -1.3 mV |
+| sample 21 | 922 nA | 967 nA | 1.05 | 44 nA | 0.44 / 0.49 uA | -12.7 mV |
+| sample 4 | 564 nA | 644 nA | 1.14 | 117 nA | 0.86 / 0.82 uA | +8.7 mV |
+
+- The falling half's margin is thin, 1.28 with nominal devices, and mismatch of the short copies and
+  the steering pairs takes it near 1. The keep-alive follower then lets BN's diode conduct smoothly,
+  so BST idles at tens of nA.
+- The boost pair's short gain-4 mirrors (1u/0.5u) turn that idle into a net 40 nA or so into DRV,
+  which the main amplifier (about 0.43 uA of tail at 0.1 mA) can only cancel with a static error at
+  FB. The steering pairs read that error and steer more current into the half that is already past
+  its threshold, so the state latches, and with BST in the uA range it bursts and rings (41 mV peak to
+  peak in sample 23). The same DC loop, with a gain above one, is the likely reason the operating
+  point at slow finds no solution; the GP string is not, since an ideal resistor in its place fails
+  alike.
+- Sinks of one to 32 NBIAS units on QA and QB, a three-unit falling threshold and short mirrors of
+  twice W and L quieted 26 to all of the failing samples, but each of them cost the rising half:
+  the overshoot at ss, 105 C rose to 148 to 159 mV, and where that was won back the loop rang at 5 mA.
+
+#### The cut drawn
+
+The faster front end was drawn into the core as it stood (schematics typed out by the device-table
+scripts, ``layout/core.tcl`` redrawn from one device table, the GP string from the kit's rhigh PCell,
+the boost line split into BST and BOOST ports so that the boost loop can be broken there). ``signoff run
+signoff/core.toml`` passed: DRC clean, LVS of 74 devices, 920 fF of wiring, 27981 um2, the tie fault
+at 63 LU.b violations. BNF and BNR carry 35 to 46 fF of drawn wiring against the 25 fF estimated, X
+102 to 105 fF against 90 fF. On the extracted core (``signoff sim`` of the regulator's benches):
+
+- at rest at 0.1 mA VOUT rings 15 mV peak to peak at typ and 54 mV at fast and sits 6 to 8 mV high,
+  so the step prints no figure there; slow gives 105.5 / 113.6 mV;
+- at fast and 10 uA the start-up ends 38 mV high, so ``startup_peak`` prints no figure;
+- the boost loop at typ and 5 mA gives -50 to +35 deg on the falling side, and on the rising side
+  22.7 and 36.3 deg where |T| passes 1 at all;
+- the block bench gives onsets of 36 to 61 ns falling and 57 to 73 ns rising, 55 to 173 uA of drive
+  80 ns after VOUT turns, and return charges of 363 % and more;
+- PM at typ is 61.1 deg at 10 uA, with I_B forced 21.2 / 26.6 deg at 1 / 5 mA and 36.6 deg at 0.1 mA.
+
+That cut misses locked rows, so the cells keep the injection boost. The drawing, the schematics, the
+new benches (the block bench with its stand-in tests, the boost loop broken at BST with the band
+reading, the main loop with I_B forced) and their rows are in the project's history as the four
+commits from "Steered boost and its amplifier tail as generated schematics", undone by "Injection
+boost back in the cells".
+
 What is left before the steered boost can replace the landed one:
 
 - a rest state that holds under mismatch: the cross-copied thresholds of the faster front end need a
