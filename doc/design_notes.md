@@ -226,6 +226,36 @@ Measured on the faster front end with 0 V probes around each threshold node (pro
   twice W and L quieted 26 to all of the failing samples, but each of them cost the rising half:
   the overshoot at ss, 105 C rose to 148 to 159 mV, and where that was won back the loop rang at 5 mA.
 
+#### Return rejection holds the rest state
+
+The cut with each half's dumped current subtracted on its own threshold node (return rejection, above)
+was not in the mismatch runs of the study above, which used the front end without it. At rest the
+passed and the dumped current of each half are equal, so the margin there is the whole threshold
+(about 1 uA) instead of a ratio of 1.28, against a steering-pair offset worth about 100 nA. Over 30
+mismatch samples at fast and 30 at typ (prototype decks, schematic with estimated wire loads) every
+sample regulated quietly at rest. Worst step 154.8 / 153.2 mV at fast (3 and 2 samples over 150 mV),
+132.9 / 162.1 mV at typ (1 sample over). With nominal devices and mismatch where the row asks for it:
+
+| Row | Figure | Limit |
+|---|---|---|
+| step at typ / slow / fast | 108.8 / 130.3, 122.9 / 130.5, 128.5 / 135.2 mV | 150 mV |
+| static error at 1 mA, mean +/- 3 sigma, 30 samples | -16.6 to 9.5 typ, -16.0 to 9.1 slow, -16.8 to 10.2 fast mV | 25 mV |
+| VOUT error, 10 uA / 1 mA / 5 mA, worst corner | -2.1 / -3.1 / -4.3 mV | 25 mV |
+| PM at 10 uA / 1 mA / 5 mA | typ 63.3 / 74.4 / 82.0, fast 52.3 / 73.5 / 79.3, slow 1 and 5 mA 80.1 / 86.2 deg | 45 deg |
+| PSRR at 1 kHz, typ / slow / fast | 50.1 / 48.5 / 51.2 dB | 45 dB |
+| start-up error, typ / slow / fast | -3.1 / -3.0 / -2.8 mV | 25 mV |
+| dropout at slow, -40 / 105 C | 1.1961 / 1.1960 V | 1.176 V |
+| iq at typ | 7.35 uA | 20 uA |
+
+PM at slow and 10 uA is the open one. The operating point there does not converge (gmin stepping
+fails with a singular matrix at GP1, inside the GP string, and source stepping fails too), and the
+transient operating point that ngspice falls back on lands on a partly conducting boost (BNR 0.55 V,
+about 20 nA each way in the boost pair), around which the loop reads -63 deg. The true rest state at
+slow and 10 uA, from a transient, is quiet (BST 0.18 nA, 10 nV of ripple). Seeding BNF, BNR and X at
+their rest levels, more iterations and finer steps, and a smaller gmin did not bring the operating
+point there. The cut before the GP string and the cross thresholds had no such trouble (63 deg at slow
+and 10 uA), so the DC structure of that front end is where to look.
+
 #### The cut drawn
 
 The faster front end was drawn into the core as it stood (schematics typed out by the device-table
@@ -252,8 +282,8 @@ boost back in the cells".
 
 What is left before the steered boost can replace the landed one:
 
-- a rest state that holds under mismatch: the cross-copied thresholds of the faster front end need a
-  margin that a 3 sigma sample keeps, and its GP string a DC path that the operating point finds;
+- the return rejection in the drawn core (four devices), which holds the rest state under mismatch on
+  the schematic, and a DC structure of the front end whose operating point converges at slow;
 - a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast and
   the boost loop and the boosted main loop reach 30 deg and 10 dB without losing the step;
 - a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
