@@ -1,4 +1,4 @@
-Mekvo loop gain between DRV and GATE at {iload} with {ib} forced on the boost line, Tian probe
+Mekvo loop gain between DRV and GATE at {iload}, Tian probe
 .include src/ldo_open.spice
 
 * SUPPLY, REFERENCE, LOAD
@@ -14,12 +14,6 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/0.05)
 * Vprobe injects the loop voltage, Iprobe the loop current, one at a time
 Vprobe gate drv dc 0 ac 1
 Iprobe 0 drv dc 0 ac 0
-
-* FORCED BOOST CURRENT
-* Zero for the resting loop. A row sets it to the boost's peak level, or to the level left after an
-* edge, and the loop is broken between DRV and GATE as usual.
-.param ib=0
-Iforce xdut.bst 0 dc {ib}
 
 * BIAS MONITOR
 xcopy ibias xdut.pbias vin vin sg13_hv_pmos w=1u l=4u ng=1
