@@ -9,7 +9,8 @@ its third pass, with the opposite-path block and the regulator judged on the ext
 27 to 40), and so was the attempt to draw the guard into the core with a hold-off in the boost
 (rows 41 to 49). A fourth review of the plan, after the landed boost was measured on the extracted
 core, moved the choice of sign from the boost to the amplifier (rows 50 to 54), and the first
-schematic cut of that steered boost was reviewed in turn (rows 55 to 64). Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
+schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so was the cut drawn last
+(rows 65 to 73). Neither steered cut is in the cells yet. Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
 a fix that is not made yet says so.
 
 .. list-table::
@@ -532,3 +533,65 @@ a fix that is not made yet says so.
      - none
      - None needed.
      - Prototype decks, nominal devices
+   * - 65
+     - Start-up at fast and at ff, 105 C, 1.62 V, 10 uA: VOUT peaks at 1.427 and 1.413 V, then the gate
+       parks 30 mV under VIN and VOUT falls to 1.044 V before it recovers. The ramp's slope couples
+       about 0.2 uA through CB, far under the threshold, so the boost never acts.
+     - serious
+     - Not fixed. The error-keyed tail of the plan is not in the cells; an error-keyed share of BST
+       brought the peak to 1.31 V on an earlier cut but leaked at 1 and 5 mA (design notes).
+     - ``startup_peak`` on the drawn cut's extracted core (1.416 V at fast, 10 uA)
+   * - 66
+     - Step at ss, 105 C: 158.9 mV of undershoot and 169.4 mV of overshoot.
+     - serious
+     - Not fixed; follows from rows 67 and 68.
+     - ``step_up_slow_hot`` and ``step_down_slow_hot`` on the drawn cut's extracted core (177.1 / 145.8 mV)
+   * - 67
+     - At slow the boost pair's tail source (MBT) and the detector's copies into T1 and T2 keep 68 to
+       107 mV at the peak and are in triode, so only about 45 % of 12 I_B reaches DRV. The separate
+       pair on VREF and FB has to carry the whole boost in its own tail.
+     - serious
+     - Not fixed. The gain belongs in k (the plan's steering cascodes into short gain-k mirrors) rather
+       than in the tail.
+     - Prototype ``step`` deck at slow with the boost's nodes saved; ``boost`` block bench, tail V_SD
+   * - 68
+     - No hold: at ss, 105 C the pull-up boost peaks 10 ns after VOUT turns, still gives 43 uA of
+       12 I_B 80 ns after the turn, puts 357 % of the edge's charge on the return, and parks the gate
+       0.16 V under VIN, so VOUT falls to 1.110 V (rebound 88.6 mV).
+     - serious
+     - Not fixed. Two hold attempts are in the design notes; neither kept its onset.
+     - ``boost`` block bench on the drawn cut's extracted core (return 381 % and more); ``step_rebound_down``
+   * - 69
+     - Onset 40 to 100 ns at slow and ss, 105 C against 20 ns; the short mirrors idle near 1.5 nA and
+       must slew from rest.
+     - serious
+     - Not fixed.
+     - ``boost`` block bench on the drawn cut's extracted core (onset 52 to 78 ns)
+   * - 70
+     - Train at typ: 159.9 mV during the train.
+     - serious
+     - Not fixed. The design notes give the cause measured at slow (the gate above its light-load level
+       at each rising edge).
+     - ``train`` on the drawn cut's extracted core (147.9 mV at typ there, 163.8 mV at slow)
+   * - 71
+     - The operating point does not converge at ff, -40 C, 10 uA, and in some slow mismatch samples at
+       10 uA, and the fallback lands on a false VOUT (1.116 to 1.240 V where the transient regulates).
+       A singular-matrix warning names a node of the GP string.
+     - serious
+     - Not fixed for those cases. Replacing the cross thresholds by bias units made the operating point
+       at the three corners converge; the GP string and the keep-alive followers remain.
+     - ``loop`` on the drawn cut's extracted core: no figure at slow and 10 uA; no mismatch run of the loop
+   * - 72
+     - The cross-threshold copy (MPC, MDC) of the reviewed file drove nothing once the thresholds took
+       NBIAS, and wasted 147 to 455 nA.
+     - minor
+     - Removed in the drawn cut.
+     - LVS of that cut's core
+   * - 73
+     - Checked with no fault found: a 1 MHz ring of 9 to 26 mV at 0.1 mA does not re-arm the boost, the
+       rest margin of each threshold node is at least 500 nA over six fast mismatch samples with I_B
+       under 0.75 nA, the short mirrors idle at 1.5 to 9 nA, static error at 10 uA is no worse than at
+       1 mA, PM is at least 51.4 deg at 10 uA over seven corners, and the steering pairs keep 0.70 V.
+     - none
+     - None needed.
+     - Prototype decks, nominal and six mismatch samples

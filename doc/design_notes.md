@@ -280,10 +280,47 @@ reading, the main loop with I_B forced) and their rows are in the project's hist
 commits from "Steered boost and its amplifier tail as generated schematics", undone by "Injection
 boost back in the cells".
 
+#### Bias-unit thresholds and the second drawing
+
+The cross thresholds were the cause of the failing operating point: with them replaced by sinks of
+NBIAS units, the operating point at slow and 10 uA converged with no stepping failure. Since return
+rejection puts the rest margin on the whole threshold, a few bias units are enough. On the schematic
+with two, three and four units the steps were 109.9 / 116.6, 111.8 / 124.3 and 113.4 / 130.9 mV at
+typ; two units left a rebound of 94 mV at fast, so three were drawn. With three units, schematic and
+estimated wiring: PM at least 51.4 deg at the three corners and loads, static error -16.9 to 10.1 mV
+over 30 samples at each corner, 6 of 90 mismatch steps over 150 mV (worst 155.6 mV), PSRR at 1 kHz
+48.3 dB at slow, start-up peak 1.427 V at fast and 10 uA, train 159.9 / 167.5 / 129.4 mV at typ /
+slow / fast. A review of that cut is rows 65 to 73 of the review table.
+
+Drawn (the return-rejection devices in their own row with MDN and MNM, the thresholds as three 1u/4u
+units each, NBIAS a port again), ``signoff run signoff/core.toml`` passed with 29157 um2 and 70 LU.b
+violations in the planted tie fault. On the extracted core (``signoff run signoff/mekvo.toml``):
+
+| Row | Drawn cut | Landed injection boost |
+|---|---|---|
+| step at typ / slow / fast (locked) | 141.3 / 104.7, 120.5 / 124.9, 145.7 / 134.8 mV | 130.5 / 108.7, 148.6 / 130.6, 146.3 / 143.9 mV |
+| static error, 30 samples a corner (locked) | 3 of 90 samples ring 5.5 to 9 mV at 1 mA and give no figure; the others -14.5 to 8.3 mV | -13.7 to 10.6 mV |
+| PM at slow and 10 uA (locked) | no figure: the operating point is not found | met |
+| PM elsewhere, PSRR at 1 kHz, VOUT, dropout, start-up (locked) | met, PSRR 47.8 dB at slow | met |
+| step over 90 mismatch samples | 8 undershoots and 3 overshoots over 150 mV, 3 samples without a figure | 25 and 8 over |
+| step at ss, 105 C | 177.1 / 145.8 mV | 160.8 / 165.3 mV |
+| train at typ / slow / fast | 147.9 / 163.8 / 148.3 mV | 158.4 / 288.3 / 179.3 mV |
+| train over 30 samples at fast | 10 over 150 mV, worst 162.5 mV | 28 over, worst 203.0 mV |
+| start-up peak at fast, 10 uA | 1.416 V | 1.581 V |
+| boost loop at 5 mA | -46.0 deg worst (fast) | -9.0 deg worst (fast), another bench |
+| boost onset / drive 80 ns after the turn | 52 to 78 ns / 25 to 57 uA | not measured |
+| iq at typ | 8.28 uA | 7.90 uA |
+
+A fourth threshold unit, added to the extracted netlist by hand, quieted the three ringing static
+samples (under 1 mV peak to peak) but took the undershoot at fast to 149.5 mV. A MOS resistor in place
+of the GP string did not bring the operating point at slow either, so the cause of that is not the
+string. The cells keep the injection boost. This drawing is in the history as the commit "Steered
+boost drawn again with return rejection", undone by the one after it.
+
 What is left before the steered boost can replace the landed one:
 
-- the return rejection in the drawn core (four devices), which holds the rest state under mismatch on
-  the schematic, and a DC structure of the front end whose operating point converges at slow;
+- a rest margin that holds on the extracted core over mismatch without costing the undershoot at fast,
+  and an operating point that converges at slow and 10 uA on the extracted core;
 - a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast and
   the boost loop and the boosted main loop reach 30 deg and 10 dB without losing the step;
 - a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
