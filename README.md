@@ -114,6 +114,12 @@ mismatch, train and charge rows, the start-up peak at fast and the boost loop's 
 `doc/design_notes.md` (Boost, Crossings, Layout) gives the causes and the attempts, and
 `doc/design_review.rst` the review rows.
 
+A boost whose detector only raises the amplifier's bias, with the amplifier choosing the sign, is in
+design to replace the injection boost and `ldo_guard`. Two cuts of it were drawn and extracted. The
+second meets the locked steps and improves the train and the start-up peak, but misses the static and
+phase margin rows on its extracted core, so the cells keep the injection boost (design notes, Boost,
+Steered boost, first schematic cuts).
+
 ## Model
 
 `model/ldo.va` is a continuous-time Verilog-A model of the regulator (compiled by OpenVAF) with the
