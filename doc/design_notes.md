@@ -311,6 +311,10 @@ violations in the planted tie fault. On the extracted core (``signoff run signof
 | boost onset / drive 80 ns after the turn | 52 to 78 ns / 25 to 57 uA | not measured |
 | iq at typ | 8.28 uA | 7.90 uA |
 
+Of the planted faults, ``boost_open`` was still caught by ``step_up`` on this drawing; ``comp_units`` and
+``boost_open_model`` could not be judged, because ``pm`` (at slow and 10 uA) and ``model_undershoot``
+(the model is not fitted to this boost) fail without them. That run passed 20 of its 45 rows.
+
 A fourth threshold unit, added to the extracted netlist by hand, quieted the three ringing static
 samples (under 1 mV peak to peak) but took the undershoot at fast to 149.5 mV. A MOS resistor in place
 of the GP string did not bring the operating point at slow either, so the cause of that is not the
