@@ -10,7 +10,8 @@ its third pass, with the opposite-path block and the regulator judged on the ext
 (rows 41 to 49). A fourth review of the plan, after the landed boost was measured on the extracted
 core, moved the choice of sign from the boost to the amplifier (rows 50 to 54), and the first
 schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so was the cut drawn last
-(rows 65 to 73). Neither steered cut is in the cells yet. Each fault below held for the plan or design as it then stood; the fix is what the design does now, and
+(rows 65 to 73). Neither steered cut is in the cells yet. Each fault below held for the plan or
+design as it then stood; the fix is what the design does now, and
 a fix that is not made yet says so.
 
 .. list-table::
@@ -578,8 +579,9 @@ a fix that is not made yet says so.
        10 uA, and the fallback lands on a false VOUT (1.116 to 1.240 V where the transient regulates).
        A singular-matrix warning names a node of the GP string.
      - serious
-     - Not fixed for those cases. Replacing the cross thresholds by bias units made the operating point
-       at the three corners converge; the GP string and the keep-alive followers remain.
+     - Not fixed. Replacing the cross thresholds by bias units made the operating point at the three
+       corners converge on the schematic, but on the drawn cut's extracted core it still fails at slow
+       and 10 uA, and a MOS resistor in place of the GP string did not help on the schematic.
      - ``loop`` on the drawn cut's extracted core: no figure at slow and 10 uA; no mismatch run of the loop
    * - 72
      - The cross-threshold copy (MPC, MDC) of the reviewed file drove nothing once the thresholds took

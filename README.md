@@ -117,8 +117,8 @@ mismatch, train and charge rows, the start-up peak at fast and the boost loop's 
 A boost whose detector only raises the amplifier's bias, with the amplifier choosing the sign, is in
 design to replace the injection boost and `ldo_guard`. Two cuts of it were drawn and extracted. The
 second meets the locked steps and improves the train and the start-up peak, but misses the static and
-phase margin rows on its extracted core, so the cells keep the injection boost (design notes, Boost,
-Steered boost, first schematic cuts).
+phase margin rows on its extracted core (`signoff run signoff/mekvo.toml` of that drawing), so the
+cells keep the injection boost (design notes, Boost, Steered boost, first schematic cuts).
 
 ## Model
 

@@ -325,14 +325,13 @@ What is left before the steered boost can replace the landed one:
 
 - a rest margin that holds on the extracted core over mismatch without costing the undershoot at fast,
   and an operating point that converges at slow and 10 uA on the extracted core;
+- the gain carried in k through steering cascodes rather than in the separate boost pair's tail,
+  which at slow is in triode at the peak (review row 67);
 - a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast and
   the boost loop and the boosted main loop reach 30 deg and 10 dB without losing the step;
-- a rest state with no boost current at any load: the error-keyed dead zone must follow the tail
-  current rather than be fixed, and the short mirrors need a bleed above their idle;
-- a cap on TB, so that the boost pair stays near weak inversion at the peak;
-- the margin at slow and 10 uA (28.1 deg), which was 63 to 68 deg in the cuts without the error-keyed
-  share;
-- then the mismatch runs at typ, slow and fast, the block benches of the new boost, the drawn core.
+- an error-keyed tail for the start-up peak whose dead zone follows the tail current, so that it
+  adds no boost current at rest at 1 and 5 mA;
+- then the model's refit to the new boost.
 
 ### Third pass, for the drawn wiring
 
