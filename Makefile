@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CORE_CELL ?= ldo_core
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := ldo_bias ldo_ea ldo_boost ldo_guard ldo_pass ldo_divider
+CELLS := ldo_bias ldo_ea ldo_boost ldo_pass ldo_divider
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

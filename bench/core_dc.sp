@@ -3,7 +3,6 @@ Mekvo core with its bias, pass device and divider, VOUT 100 us after a 10 us VIN
 .include build/netlist/ldo_bias.spice
 .include build/netlist/ldo_pass.spice
 .include build/netlist/ldo_divider.spice
-.include build/netlist/ldo_guard.spice
 
 * SUPPLY, REFERENCE, LOAD
 Vsup vsrc 0 PWL(0 0 10u {vdd})
@@ -11,8 +10,7 @@ Rsup vsrc vin 0.5
 Vref vref_src 0 0.6
 Rref vref_src vref 10k
 xbias vin 0 pbias nbias ldo_bias
-xcore vin 0 vref fb vout gate gate pbias nbias qs qk ldo_core
-xguard vin 0 vout nbias qs qk ldo_guard
+xcore vin 0 vref fb vout gate gate pbias nbias bst bst ldo_core
 xpass vin gate vout ldo_pass
 xdiv vout fb 0 ldo_divider
 xdecap vout 0 cap_cmim w=577u l=577u
@@ -23,8 +21,6 @@ xwgate gate 0 cparasitic C=100f   ; gate bus across the pass array
 xwroute gate 0 cparasitic C=50f   ; gate route from the core to the pass array
 xwfb fb 0 cparasitic C=20f        ; divider tap to the core
 xwbias pbias 0 cparasitic C=30f   ; bias line to the core
-xwqs qs 0 cparasitic C=20f        ; block line from the guard to the core
-xwqk qk 0 cparasitic C=20f        ; block line from the guard to the core
 
 * BIAS MONITOR
 xcopy ibias pbias vin vin sg13_hv_pmos w=1u l=4u ng=1

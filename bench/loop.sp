@@ -1,4 +1,4 @@
-Mekvo loop gain between DRV and GATE at {iload}, Tian probe
+Mekvo loop gain between DRV and GATE at {iload} with {ib} forced on the boost line, Tian probe
 .include src/ldo_open.spice
 
 * SUPPLY, REFERENCE, LOAD
@@ -15,6 +15,12 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/0.05)
 Vprobe gate drv dc 0 ac 1
 Iprobe 0 drv dc 0 ac 0
 
+* FORCED BOOST CURRENT
+* Zero for the resting loop. A row sets it to the boost's peak level, or to the level left after an
+* edge, and the loop is broken between DRV and GATE as usual.
+.param ib=0
+Iforce xdut.bst 0 dc {ib}
+
 * BIAS MONITOR
 xcopy ibias xdut.pbias vin vin sg13_hv_pmos w=1u l=4u ng=1
 Vibias ibias 0 0.9
@@ -24,12 +30,25 @@ Vibias ibias 0 0.9
 
 .control
 set num_threads=1
-op
-let ib = abs(i(vibias))
-let vo = v(vout)
-echo "operating point: ibias $&ib A, vout $&vo V"
+
+* OPERATING POINT
+* When Newton's gmin and source stepping both fail (the extracted core at slow and 10 uA), ngspice
+* takes the operating point from a 100 us transient from the same start, in which the loop at 10 uA
+* settles (VOUT within 6 uV of a 1 ms transient there). Such an end point can also be a snapshot of
+* a ring, so the rest state is run on for 20 us and VOUT must hold within 0.2 mV.
+optran 1 1 1 1u 100u 0
+tran 10n 20u 0 20n
+meas tran ib avg i(vibias) from=2u to=20u
+meas tran vo avg v(vout) from=2u to=20u
+meas tran vo_still pp v(vout) from=2u to=20u
+let ib = abs(ib)
+echo "operating point: ibias $&ib A, vout $&vo V, moving $&vo_still V"
 if (ib < 100n) | (abs(vo - 1.2) > 0.025)
   echo "no figure: bias or VOUT out of range at the operating point"
+  quit 0
+end
+if vo_still > 0.2m
+  echo "no figure: VOUT does not hold still at the operating point"
   quit 0
 end
 

@@ -8,6 +8,16 @@ proc give_up {reason} {
 source [file join [file dirname [file normalize [info script]]] complex.tcl]
 
 # INPUT FILE
+# A band loop (--band) has |T| under 1 at the lowest frequency, because another loop holds the
+# node at low frequency, and above 1 over a band. Its crossover is the last one downward, and its
+# phase may lead before it.
+set band 0
+if {[lindex $argv 0] eq "--band"} {
+    set band 1
+    set argv [lrange $argv 1 end]
+    set argc [llength $argv]
+}
+
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set path [file join $env(SIGNOFF_DIR) tian.txt]
 } elseif {$argc > 0} {
@@ -112,19 +122,33 @@ if {[info exists env(LOOP_TABLE)] && $env(LOOP_TABLE) ne ""} {
 }
 
 # GAIN CROSSOVER
-if {[lindex $magnitudes_db 0] <= 0.0} {
-    give_up "|T| is not above 1 at the lowest frequency, so the crossover is at the first point"
-}
 set last [expr {[llength $frequencies] - 1}]
 set crossing -1
-for {set index 0} {$index < $last} {incr index} {
-    if {[lindex $magnitudes_db [expr {$index + 1}]] <= 0.0} {
-        set crossing $index
-        break
+if {$band} {
+    if {[lindex $magnitudes_db 0] > 0.0} {
+        give_up "|T| is above 1 at the lowest frequency, which a band loop is not"
     }
-}
-if {$crossing < 0} {
-    give_up "|T| stays above 1 over the whole sweep"
+    for {set index 0} {$index < $last} {incr index} {
+        if {[lindex $magnitudes_db $index] > 0.0 && [lindex $magnitudes_db [expr {$index + 1}]] <= 0.0} {
+            set crossing $index
+        }
+    }
+    if {$crossing < 0} {
+        give_up "|T| never rises above 1, so the band loop has no crossover"
+    }
+} else {
+    if {[lindex $magnitudes_db 0] <= 0.0} {
+        give_up "|T| is not above 1 at the lowest frequency, so the crossover is at the first point"
+    }
+    for {set index 0} {$index < $last} {incr index} {
+        if {[lindex $magnitudes_db [expr {$index + 1}]] <= 0.0} {
+            set crossing $index
+            break
+        }
+    }
+    if {$crossing < 0} {
+        give_up "|T| stays above 1 over the whole sweep"
+    }
 }
 set next [expr {$crossing + 1}]
 set fraction [expr {[lindex $magnitudes_db $crossing] /
@@ -143,7 +167,7 @@ if {abs($start_phase) > 20.0} {
     set phase_problem "the phase of T starts at [format %.1f $start_phase] degrees, not near 0"
 } elseif {$phase_at_ugf >= $start_phase} {
     set phase_problem "the phase of T does not fall before the crossover"
-} else {
+} elseif {!$band} {
     foreach phase [lrange $phases 0 $next] frequency [lrange $frequencies 0 $next] {
         if {$phase > $start_phase + 5.0} {
             set phase_problem "the phase of T rises to [format %.1f $phase] degrees at [format %g $frequency] Hz before the crossover"

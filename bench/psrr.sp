@@ -19,14 +19,27 @@ Vibias ibias 0 0.9
 
 .control
 set num_threads=1
-op
-let ibop = abs(i(vibias))
-let vo = v(vout)
-echo "operating point: ibias $&ibop A, vout $&vo V"
+
+* OPERATING POINT
+* When Newton's gmin and source stepping both fail, ngspice takes the operating point from a 100 us
+* transient from the same start (the loop bench gives the reason). Such an end point can also be a
+* snapshot of a ring, so the rest state is run on for 20 us and VOUT must hold within 0.2 mV.
+optran 1 1 1 1u 100u 0
+tran 10n 20u 0 20n
+meas tran ibop avg i(vibias) from=2u to=20u
+meas tran vo avg v(vout) from=2u to=20u
+meas tran vo_still pp v(vout) from=2u to=20u
+let ibop = abs(ibop)
+echo "operating point: ibias $&ibop A, vout $&vo V, moving $&vo_still V"
 if (ibop < 100n) | (abs(vo - 1.2) > 0.025)
   echo "no figure: bias or VOUT out of range at the operating point"
   quit 0
 end
+if vo_still > 0.2m
+  echo "no figure: VOUT does not hold still at the operating point"
+  quit 0
+end
+
 ac dec 20 100 1meg
 let rej = -db(v(vout)/v(vin))
 meas ac p1k find rej at=1k

@@ -9,10 +9,12 @@ its third pass, with the opposite-path block and the regulator judged on the ext
 27 to 40), and so was the attempt to draw the guard into the core with a hold-off in the boost
 (rows 41 to 49). A fourth review of the plan, after the landed boost was measured on the extracted
 core, moved the choice of sign from the boost to the amplifier (rows 50 to 54), and the first
-schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so was the cut drawn last
-(rows 65 to 73). Neither steered cut is in the cells yet. Each fault below held for the plan or
-design as it then stood; the fix is what the design does now, and
-a fix that is not made yet says so.
+schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so was the second drawn
+cut (rows 65 to 73). The third drawn cut, with four threshold units, three C_ff units and the loop
+and PSRR benches' transient operating point, is in the cells and was reviewed from the specification,
+the plan and its change alone (rows 74 to 82). Row 83 was found afterwards by the benches' new
+stillness check. Each fault below held for the plan or design as it
+then stood; the fix is what the design does now, and a fix that is not made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -579,10 +581,12 @@ a fix that is not made yet says so.
        10 uA, and the fallback lands on a false VOUT (1.116 to 1.240 V where the transient regulates).
        A singular-matrix warning names a node of the GP string.
      - serious
-     - Not fixed. Replacing the cross thresholds by bias units made the operating point at the three
-       corners converge on the schematic, but on the drawn cut's extracted core it still fails at slow
-       and 10 uA, and a MOS resistor in place of the GP string did not help on the schematic.
-     - ``loop`` on the drawn cut's extracted core: no figure at slow and 10 uA; no mismatch run of the loop
+     - Fixed in the benches, not in the circuit. Replacing the cross thresholds by bias units made the
+       operating point converge on the schematic, but on the extracted core Newton's stepping still
+       fails at slow and 10 uA. ngspice's own fallback ran only 10 us there and stopped at 1.170 V. The
+       loop and PSRR benches now take a 100 us transient and require VOUT to hold within 0.2 mV over
+       20 us more (row 79). Not checked at ff, -40 C or over mismatch, where no loop row runs.
+     - ``loop`` on the extracted core: 71.9 deg at slow and 10 uA (``signoff sim``, third drawn cut)
    * - 72
      - The cross-threshold copy (MPC, MDC) of the reviewed file drove nothing once the thresholds took
        NBIAS, and wasted 147 to 455 nA.
@@ -597,3 +601,85 @@ a fix that is not made yet says so.
      - none
      - None needed.
      - Prototype decks, nominal and six mismatch samples
+   * - 74
+     - Boosted main loop with 15 uA forced on BST: 20.1 deg at typ and 1 mA (crossover 6.4 MHz),
+       26.3 deg at 5 mA, 21.7 deg at slow and 1 mA, 25.1 deg at fast and 5 mA, 22.6 deg at ff,
+       -40 C, 5 mA. The boosted crossover lies above the output pole.
+     - serious
+     - Not fixed. A smaller k, or k tied to the load, is the reviewer's proposal; a hold (row 68) is
+       the plan's.
+     - ``boosted_pm`` rows of the ``loop`` bench (schematic in the review, extracted core in the run)
+   * - 75
+     - With 15 uA forced, VOUT settles 27 mV high at typ and 35 mV high at fast (1 mA), because the
+       pull-up goes through three short mirrors and the pull-down through one, at unequal V_DS. By
+       hand, the 1u/0.5u diodes MQAD and MQBD give about 19 mV sigma at the boost pair's input.
+     - serious
+     - Not fixed. Equal mirror counts, matched V_DS or cascodes, and larger diodes.
+     - Operating-point lines of the ``loop`` bench with I_B forced; hand estimate for the random part
+   * - 76
+     - The boost fires on VOUT's return, where FB stays on the same side of VREF: at typ the return
+       carries 132 % of the fall edge's charge and 950 % of the rise edge's, and 80 ns after the
+       turn I_B is still 5.3 uA with FB 75 mV above VREF. In closed loop the rebound after the 5 to
+       0.1 mA edge is 98.2 mV at typ, 105 C and 93.7 mV at typ, 1.62 V.
+     - serious
+     - Not fixed. The sign of the error cannot tell growth from return; a release on VOUT's slope
+       turning (a differentiator on X) is the reviewer's proposal, a hold with release the plan's.
+     - ``boost`` block bench (return and release rows); ``step_rebound_down``
+   * - 77
+     - At ss, 1.62 V, -40 C the boost pair's tail MBT keeps 0.096 to 0.108 V at the peak, in triode,
+       so 12 I_B overstates the drive.
+     - serious
+     - Not fixed; as row 67.
+     - ``boost`` block bench at slow (tail V_SD)
+   * - 78
+     - Rest state of BNF and BNR: at fast MTHF and MTHR are in triode (BNF at 71 mV, BNR at 91 mV)
+       and sink 1.06 and 1.36 uA instead of 2.1 uA. With -15 mV on the steering pair, -30 mV on MRRO
+       and -10 mV on MCP the rising half pulses at rest (7.8 mV peak to peak at typ, 4.4 mV at fast);
+       with 2.5 sigma on each along the same direction it stays quiet. The static bench's 5 mV screen
+       passes a 4.4 mV ring.
+     - minor
+     - Partly fixed. The 1.0 to 1.4 mV seen in fast samples was the detector's own ring (row 83); with
+       CGP at 1 pF every one of 180 static samples (1 mA, three corners, nominal temperature and
+       -40 C) rests within 2 uV peak to peak. The 5 mV screen was not tightened, and the triode
+       threshold sinks at fast stay.
+     - Reviewer's decks with offset sources (schematic); ``static`` over 90 samples and
+       ``static_fast_cold`` over 90 more on the extracted core, where every sample regulates
+   * - 79
+     - The transient operating point can be a snapshot of a small ring: on a ringing sample with
+       Newton skipped, the loop bench printed -237.7 deg with the transient ending at 100 us and 71.3
+       to 71.5 deg with it ending at 101 to 104 us, and the range check passed.
+     - serious
+     - Fixed. The loop and PSRR benches now run the rest state on for 20 us from the operating point
+       and give no figure unless VOUT holds within 0.2 mV (9.4 uV at slow and 10 uA). ``boost_loop``
+       still takes its operating point without that check.
+     - ``loop`` and ``psrr`` at slow (``signoff sim``); no planted ring case
+   * - 80
+     - The ``boost`` block bench reads the tail node by its extracted name, so it cannot run with
+       ``--schematic``.
+     - minor
+     - Not fixed. signoff runs it on the extracted core only.
+     - Reviewer's run with ``--schematic``
+   * - 81
+     - C_ff of three units at ff, 1.98 V, -40 C: checked with no fault found. PM rises from 65.6 to
+       75.9 deg at 5 mA, from 61.3 to 71.9 deg at 1 mA and from 60.3 to 64.6 deg at 10 uA, and FB
+       follows a 100 mV dip by 72 mV at the turn. Without C_ff the boosted loop at 5 mA gives
+       -28.1 deg.
+     - none
+     - None needed.
+     - Reviewer's ``loop`` decks at ff, -40 C (schematic)
+   * - 82
+     - Start-up at fast and 10 uA has no error-keyed tail, and four threshold units keep the steering
+       from firing at the detector's rest level (about 1.3 uA into T1 against 1 uA of threshold).
+     - serious
+     - Not fixed.
+     - ``startup_peak`` at fast and 10 uA on the extracted core (1.453 V)
+   * - 83
+     - The class-AB detector rang at rest at typ and fast: X 71 mV and G 238 mV peak to peak at
+       0.54 MHz with VOUT held (block bench at typ), and 0.38 mV on VOUT at 1 mA in closed loop. The
+       loop X, MSN, SP, G, MCN closes through MNG and MPG into GP, whose string is 680 kOhm with
+       0.25 pF on it.
+     - serious
+     - Fixed. CGP is 1 pF (26 um). 0.75 pF more on GP or 0.5 pF on G stopped the ring in the block
+       bench; 0.2 pF on G left 4 mV at X.
+     - Stillness check of ``loop`` and ``psrr`` at the three corners; rest ripple in ``step``
+       (5 uV at typ)

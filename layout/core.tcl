@@ -5,8 +5,6 @@ set gds build/layout/$cell.gds
 
 drc off
 crashbackups stop
-cellname create $cell
-load $cell
 
 # DRAWING HELPERS
 # Coordinates are in um and snap to the 5 nm grid
@@ -66,13 +64,13 @@ proc label_port {net layer x y} {
     select clear
 }
 
-# DEVICES
+# DEVICE DRAWING
 # With the gate contact on top only, the kit's generator puts the diffusion centre
 # 0.095 um below the cell origin, the source and drain strips l/2 + 0.19 um off the
 # gate centre, and the gate pad on Metal2 from 0.075 to 0.365 um above the diffusion.
 proc mos {name kind w l x y {flip 0}} {
     set device sg13_hv_${kind}mos
-    set narrow [expr {$w < 0.5 && $l < 0.5}]
+    set narrow [expr {$w < 0.5}]
     set params [dict merge [sg13g2::${device}_defaults] \
         [list w $w l $l nf 1 topc 1 botc 0 doports 0]]
     if {$narrow} {
@@ -95,10 +93,9 @@ proc mos {name kind w l x y {flip 0}} {
     set ::pin($name,G) [list $x [expr {$top + 0.075}] [expr {$top + 0.365}]]
     set ::pin($name,edge) [list [expr {$x - $l / 2.0 - 0.34}] [expr {$x + $l / 2.0 + 0.34}] $top]
 
-    # On a 0.3u finger at l 0.45 the generator's Metal1 pads under Via1 are too small
-    # (M1.d) and too close to the gate pad (M1.b). A finger under 0.5 um at the shortest
-    # length is drawn without Via1, and its contacts are led out on Metal1 to Via1 clear
-    # of the gate.
+    # On a 0.3u finger the generator's Metal1 pads under Via1 are too small (M1.d), and
+    # at l 0.45 too close to the gate pad (M1.b). A finger under 0.5 um is drawn without
+    # Via1, and its contacts are led out on Metal1 to Via1 clear of the gate.
     if {$narrow} {
         foreach terminal {D S} {
             set strip_x [lindex $::pin($name,$terminal) 0]
@@ -142,12 +139,217 @@ proc strap {name} {
     rect m2 [expr {$x - 0.15}] [expr {$top + 0.15}] [expr {$x + 0.15}] [expr {$top + 0.7}]
 }
 
+# DEVICE TABLE
+# name {finger width, length, drain, gate, source} in um. A device of n fingers is
+# named n times in its row, so a size change is an edit here and, for a new finger
+# count, in the row.
+set device {
+    M1   {1 13 TAIL PBIAS VIN}
+    M2   {2.2 0.45 SENSE GATE VIN}
+    M3   {6 4 TAIL PBIAS SENSE}
+    M4   {10 2 NA INP TAIL}
+    M5   {10 2 NB INN TAIL}
+    M6   {3 6 NA NA VSS}
+    M7   {3 6 NB NB VSS}
+    M8   {3 6 NC NB VSS}
+    M9   {8 1 DRV VCAS NC}
+    M10  {3 6 NP NA VSS}
+    M11  {5 5 NP NP VIN}
+    M12  {5 5 DRV NP VIN}
+    M13  {1 4 VCAS PBIAS VIN}
+    M14  {1 20 VCAS VCAS VSS}
+    MBD  {2 0.5 BST BST VIN}
+    MBT  {2 0.5 TB BST VIN}
+    MQA  {4 1 QA INP TB}
+    MQB  {4 1 QB INN TB}
+    MQBD {1 0.5 QB QB VSS}
+    MQBO {1 0.5 DRV QB VSS}
+    MQAD {1 0.5 QA QA VSS}
+    MQAO {1 0.5 QP QA VSS}
+    MQPD {2 0.5 QP QP VIN}
+    MQPO {2 0.5 DRV QP VIN}
+    MCN  {4 0.5 DP G X}
+    MCP  {8 0.5 DN GP X}
+    MB1  {1 8 VGN PBIAS VIN}
+    MNY  {4 0.5 VGN VGN Y}
+    MPY  {8 0.5 GP GP Y}
+    MSN  {4 0.5 SP VGN X}
+    MSD  {2 0.5 SP SP VIN}
+    MSM  {2 0.5 G SP VIN}
+    MNG  {4 0.5 G G YG}
+    MPG  {8 0.5 GP GP YG}
+    MDP  {3 0.5 DP DP VIN}
+    MPM  {3 0.5 T1 DP VIN}
+    MS1F {2 0.5 BNF INN T1}
+    MS1R {2 0.5 RLF INP T1}
+    MTHF {1 4 BNF NBIAS VSS}
+    MBNF {2 0.5 BNF BNF VSS}
+    MKAF {0.6 0.5 VIN VK BNF}
+    MBOF {2 0.5 BOOST BNF VSS}
+    MDN  {4 0.5 DN DN VSS}
+    MNM  {4 0.5 RP DN VSS}
+    MRPD {3 0.5 RP RP VIN}
+    MRPC {3 0.5 T2 RP VIN}
+    MS2R {2 0.5 BNR INP T2}
+    MS2F {2 0.5 RLR INN T2}
+    MTHR {1 4 BNR NBIAS VSS}
+    MBNR {2 0.5 BNR BNR VSS}
+    MKAR {1 0.5 VIN VK BNR}
+    MBOR {2 0.5 BOOST BNR VSS}
+    MRLF {2 0.5 RLF RLF VSS}
+    MRFO {2 0.5 BNF RLF VSS}
+    MRLR {2 0.5 RLR RLR VSS}
+    MRRO {2 0.5 BNR RLR VSS}
+    MKI  {0.3 30 VK PBIAS VIN}
+    MKR1 {7 0.5 VK VK VKM}
+    MKR2 {7 0.5 VKM VKM VSS}
+}
+set string {w 0.5 l 58 segments 4 pitch 0.8}   ;# RGP1 to RGP4 in series, GP to VSS
+set cm_unit 22.0
+set cb_unit 22.6
+set cb_rows 4
+set cgp_unit 26.0
+
+# ROW PLAN
+# A row is {kind tie fingers}. A finger is a device's name, "dummy" (sized as its
+# nearest device, tied to its well), or "well:NET", which starts a new NWell on NET
+# for devices whose bulk is their own source. ":f" flips a finger, so that the second
+# half of a ratio group mirrors the first.
+# Amplifier rows, bottom up: the NMOS mirrors on a common centroid over two rows, the
+# cascode and its bias diode, the PMOS mirror, the tail with the pass copy, and the
+# input pair in its own well on TAIL, ABBA between dummies.
+set ea_rows {
+    {n VSS {dummy M10 M6 M7 M8 dummy}}
+    {n VSS {dummy:f M8:f M7:f M6:f M10:f dummy:f}}
+    {n VSS {M9 M14}}
+    {p VIN {dummy M11 M12 M12:f M11:f dummy:f}}
+    {p VIN {M1 M13 M2 M3 M3 M3 M3}}
+    {p TAIL {dummy M4 M5 M5:f M4:f dummy:f}}
+}
+
+# Boost rows above them: the pull-down (gain 4) and pull-up (gain 1) mirrors of the boost
+# pair, the pair on a common centroid in its own well on TB, the tail mirror (gain 3) and
+# the pull-up (gain 4), then ldo_boost. Its rows on BNF and BNR (outputs of gain 2,
+# keep-alive followers, threshold units, return rejection, steering pairs in wells T1 and T2) lie together,
+# and the mirrors of gain 4 lie below the detector's rows.
+set boost_rows {
+    {n VSS {dummy MQBO MQBO MQBD MQBO:f MQBO:f dummy:f MQAD MQAO:f dummy:f}}
+    {p TB {dummy MQA MQB MQB MQA MQA:f MQB:f MQB:f MQA:f dummy:f}}
+    {p VIN {dummy MBT MBD MBT MBT MBT:f MBT:f MBD:f MBT:f dummy:f MQPO MQPO MQPD MQPO:f MQPO:f dummy:f}}
+    {n VSS {dummy MBOF MBNF MBOF:f dummy:f MBOR MBNR MBOR:f dummy:f}}
+    {n VSS {MKR1 MKR1:f MKR2 MKR2:f MKAF MKAR}}
+    {n VSS {dummy MTHR MTHR:f MTHR MTHR:f dummy:f dummy MTHF MTHF:f MTHF MTHF:f dummy:f}}
+    {n VSS {dummy MDN MNM:f dummy:f dummy MRLF MRFO:f dummy:f dummy MRLR MRRO:f dummy:f}}
+    {p T1 {dummy MS1F MS1R MS1R:f MS1F:f dummy:f well:T2 dummy MS2R MS2F MS2F:f MS2R:f dummy:f}}
+    {p VIN {dummy MPM MPM MDP MPM MPM MPM:f MPM:f MDP:f MPM:f MPM:f dummy:f
+            dummy MRPC MRPC MRPD MRPC MRPC MRPC:f MRPC:f MRPD:f MRPC:f MRPC:f dummy:f}}
+    {n VSS {dummy MCN MNG MCN:f dummy:f dummy MNY MSN:f dummy:f}}
+    {p X {MCP MCP:f well:Y MPY well:YG MPG}}
+    {p VIN {dummy MSD MSM:f dummy:f MB1 MKI}}
+}
+
+# Every finger names a table entry, and every entry is drawn
+foreach spec [concat $ea_rows $boost_rows] {
+    foreach token [lindex $spec 2] {
+        set name [lindex [split $token :] 0]
+        if {$name ni {dummy well}} {
+            dict exists $device $name || error "row finger $name is not in the device table"
+            incr fingers_of($name)
+        }
+    }
+}
+foreach name [dict keys $device] {
+    if {![info exists fingers_of($name)]} {
+        error "$name of the device table is in no row"
+    }
+}
+
+# Fingers get their sizes and nets from the table, and a row's tracks follow the order
+# in which its nets first appear: tie, sources and drains below, gates above.
+proc expand {spec} {
+    lassign $spec kind tie tokens
+    set below [list $tie]
+    set above {}
+    set fingers {}
+    foreach token $tokens {
+        lassign [split $token :] name option
+        if {$name eq "well"} {
+            lappend fingers [list well $option]
+            if {$option ni $below} {lappend below $option}
+            continue
+        }
+        set flip [expr {$option eq "f"}]
+        if {$name eq "dummy"} {
+            lappend fingers [list dummy {} {} {} {} {} $flip]
+            continue
+        }
+        lassign [dict get $::device $name] w l drain gate source
+        if {$::fingers_of($name) > 1} {
+            set name ${name}_[expr {[incr ::finger_index($name)] - 1}]
+        }
+        lappend fingers [list $name $w $l $drain $gate $source $flip]
+        foreach net [list $drain $source] {
+            if {$net ni $below} {lappend below $net}
+        }
+        if {$gate ni $above} {lappend above $gate}
+    }
+
+    # A dummy takes the size of the nearest device in its own well, the next one first.
+    # It is at least 1 um wide, because a narrower dummy's drain pad, which no track
+    # reaches, is under the Metal2 minimum area (M2.d).
+    set count [llength $fingers]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $fingers $i] name w l drain gate source flip
+        if {$name ne "dummy"} continue
+        foreach step {1 -1} {
+            for {set j [expr {$i + $step}]} {$j >= 0 && $j < $count} {incr j $step} {
+                set other [lindex $fingers $j]
+                if {[lindex $other 0] eq "well"} break
+                if {[lindex $other 0] ne "dummy"} {
+                    lassign $other - w l
+                    lset fingers $i [list dummy [expr {max($w, 1.0)}] $l {} {} {} $flip]
+                    break
+                }
+            }
+            if {[lindex $fingers $i 1] ne ""} break
+        }
+        if {[lindex $fingers $i 1] eq ""} {
+            error "dummy with no device beside it in a $kind row on $tie"
+        }
+    }
+    list $kind $tie $below $above $fingers
+}
+
+set ea_specs {}
+foreach spec $ea_rows {
+    lappend ea_specs [expand $spec]
+}
+set boost_specs {}
+foreach spec $boost_rows {
+    lappend boost_specs [expand $spec]
+}
+
+# RHIGH SEGMENT
+# Magic's rhigh generator leaves nSD and EXTBlock out of its GDS, so the segment is
+# drawn by the kit's PCell in KLayout and read in read-only, which writes it unchanged.
+# KLayout's warnings go to its output, because exec fails on anything written to stderr.
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+set segment rhigh_gp
+set segment_gds [file join [file dirname $gds] $segment.gds]
+exec env KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -r layout/rhigh.py \
+    -rd width=[dict get $string w] -rd length=[dict get $string l] \
+    -rd output=$segment_gds -rd name=$segment 2>@1
+gds readonly true
+gds read $segment_gds
+gds readonly false
+
+cellname create $cell
+load $cell
+
 # ROWS
 # A row is one line of single-finger devices with their gates up. Its source and
 # drain tracks and its tap strip lie below it, and its gate tracks above it. Tracks
 # run on Metal3, device strips reach them on Metal2, and Metal4 trunks join the rows.
-# A finger {well NET} starts a new NWell on NET further along a PMOS row, for devices
-# whose bulk is their own source.
 set pitch 0.6          ;# track pitch
 set gap 0.72           ;# diffusion to diffusion between fingers
 set well_gap 4.4       ;# diffusion to diffusion across two NWells, 1.8 um of PWell (NW.b1)
@@ -162,7 +364,7 @@ set base 0.0
 set right 0.0
 set dummies 0
 set planning 0
-set to_edge {INP INN PBIAS GATE NBIAS QS QK}   ;# port tracks that run out to the left edge
+set to_edge {INP INN PBIAS NBIAS GATE BST BOOST}   ;# port tracks that run out to the left edge
 
 proc row {kind tie below above fingers} {
     set row_base $::base
@@ -188,12 +390,14 @@ proc row {kind tie below above fingers} {
     # can be laid out before the rows are drawn. The track of each well's net is
     # always used, by a source on it or by the tap's own strip.
     if {$::planning} {
+        set well_net $tie
         foreach finger [linsert $fingers 0 [list well $tie]] {
             lassign $finger name w l drain gate source
             if {$name eq "well"} {
+                set well_net $w
                 set ends [list below $w]
             } elseif {$name eq "dummy"} {
-                set ends [list below $tie]
+                set ends [list below $well_net]
             } else {
                 set ends [list below $drain below $source above $gate]
             }
@@ -224,7 +428,7 @@ proc row {kind tie below above fingers} {
         }
         if {$name eq "dummy"} {
             set name dummy[incr ::dummies]
-            lassign [list $tie $tie $tie] drain gate source
+            lassign [list $well_net $well_net $well_net] drain gate source
         }
         set x [expr {$x + $::gap + $l / 2.0 + 0.34}]
         mos $name $kind $w $l $x [expr {$diff_bottom + $w / 2.0}] $flip
@@ -271,6 +475,8 @@ proc row {kind tie below above fingers} {
             lappend ends $::trunk_x($net)
             via 3 $::trunk_x($net) $y
             lappend ::trunk_y($net) $y
+        } else {
+            lappend ::loose_y($net) $y
         }
         if {$net in $::to_edge} {
             lappend ends $::edge_x
@@ -283,126 +489,15 @@ proc row {kind tie below above fingers} {
 }
 
 # EA SECTION
-# NMOS mirrors: each device in two 3u fingers on a common centroid over two rows
-foreach flip {0 1} order {{M10 M6 M7 M8} {M8 M7 M6 M10}} {
-    set fingers [list [list dummy 3 6 {} {} {} $flip]]
-    foreach device $order {
-        set nets [dict get {M6 {NA NA} M7 {NB NB} M8 {NC NB} M10 {NP NA}} $device]
-        lappend fingers [list ${device}_$flip 3 6 {*}$nets VSS $flip]
-    }
-    lappend fingers [list dummy 3 6 {} {} {} $flip]
-    row n VSS {VSS NA NB NC NP} {NA NB} $fingers
-}
-
-# cascode and its bias diode
-row n VSS {VSS NC DRV VCAS} {VCAS} {
-    {M9 8 1 DRV VCAS NC 0}
-    {M14 1 20 VCAS VCAS VSS 0}
-}
-
-# PMOS mirror, two 5u fingers each
-row p VIN {VIN NP DRV} {NP} {
-    {dummy 5 5 {} {} {} 0}
-    {M11_0 5 5 NP NP VIN 0}
-    {M12_0 5 5 DRV NP VIN 0}
-    {M12_1 5 5 DRV NP VIN 1}
-    {M11_1 5 5 NP NP VIN 1}
-    {dummy 5 5 {} {} {} 1}
-}
-
-# tail source, pass copy and cascode bias, with M3 in four 6u fingers
-row p VIN {VIN TAIL SENSE VCAS} {PBIAS GATE} {
-    {M1 1 13 TAIL PBIAS VIN 0}
-    {M13 1 4 VCAS PBIAS VIN 0}
-    {M2 2.2 0.45 SENSE GATE VIN 0}
-    {M3_0 6 4 TAIL PBIAS SENSE 0}
-    {M3_1 6 4 TAIL PBIAS SENSE 0}
-    {M3_2 6 4 TAIL PBIAS SENSE 0}
-    {M3_3 6 4 TAIL PBIAS SENSE 0}
+foreach spec $ea_specs {
+    row {*}$spec
 }
 set gate_y $track_y(GATE)
-set ea_pbias_y $track_y(PBIAS)
-
-# input pair in its own well on TAIL, ABBA between dummies
-row p TAIL {TAIL NA NB} {INP INN} {
-    {dummy 10 2 {} {} {} 0}
-    {M4_0 10 2 NA INP TAIL 0}
-    {M5_0 10 2 NB INN TAIL 0}
-    {M5_1 10 2 NB INN TAIL 1}
-    {M4_1 10 2 NA INP TAIL 1}
-    {dummy 10 2 {} {} {} 1}
-}
-
-# BOOST SECTION
-# Rows of ldo_boost above the amplifier, PBIAS sources first. Ratio pairs are
-# interdigitated between dummies, with the second half flipped. The devices on B
-# and DN, then those on SP and G, sit at the left ends of adjacent rows, and the
-# own-well row with MCP lies next to the rows that share DN, X, Y and YG with it.
-set boost_rows {
-    {p VIN {VIN RS1 L} {PBIAS} {
-        {MRC_0 1 4 L PBIAS RS1 0} {MRC_1 1 4 L PBIAS RS1 1} {MRC_2 1 4 L PBIAS RS1 0} {MRC_3 1 4 L PBIAS RS1 1}
-        {MRC_4 1 4 L PBIAS RS1 0} {MRC_5 1 4 L PBIAS RS1 1} {MRC_6 1 4 L PBIAS RS1 0} {MRC_7 1 4 L PBIAS RS1 1}
-    }}
-    {p VIN {VIN DP A RS1 KDS} {DP DRV QK PBIAS} {
-        {dummy 3 0.5 {} {} {} 0}
-        {MDP_0 3 0.5 DP DP VIN 0} {MPM_0 3 0.5 A DP VIN 0} {MPM_1 3 0.5 A DP VIN 0} {MDP_1 3 0.5 DP DP VIN 0}
-        {MDP_2 3 0.5 DP DP VIN 1} {MPM_2 3 0.5 A DP VIN 1} {MPM_3 3 0.5 A DP VIN 1} {MDP_3 3 0.5 DP DP VIN 1}
-        {dummy 3 0.5 {} {} {} 1}
-        {MRS_0 10 0.45 RS1 DRV VIN 0} {MRS_1 10 0.45 RS1 DRV VIN 1} {MRS_2 10 0.45 RS1 DRV VIN 0} {MRS_3 10 0.45 RS1 DRV VIN 1}
-        {MRS_4 10 0.45 RS1 DRV VIN 0} {MRS_5 10 0.45 RS1 DRV VIN 1} {MRS_6 10 0.45 RS1 DRV VIN 0} {MRS_7 10 0.45 RS1 DRV VIN 1}
-        {MKD 1 0.45 DP QK KDS 0}
-        {MKDS_0 4 4 KDS PBIAS VIN 0} {MKDS_1 4 4 KDS PBIAS VIN 1} {MKDS_2 4 4 KDS PBIAS VIN 0}
-    }}
-    {p VIN {VIN B VGN L2 KBS} {PBIAS L DRV QS} {
-        {MCL 1 0.45 B L VIN 0} {MKB 1 0.45 B QS KBS 0}
-        {MPDB_0 1 4 B PBIAS VIN 0} {MPDB_1 1 4 B PBIAS VIN 1} {MPDB_2 1 4 B PBIAS VIN 0} {MPDB_3 1 4 B PBIAS VIN 1}
-        {MPDB_4 1 4 B PBIAS VIN 0} {MPDB_5 1 4 B PBIAS VIN 1} {MPDB_6 1 4 B PBIAS VIN 0} {MPDB_7 1 4 B PBIAS VIN 1}
-        {MB1 1 4 VGN PBIAS VIN 0}
-        {MRK 0.3 0.45 L2 DRV VIN 0}
-        {MKBS_0 4 4 KBS PBIAS VIN 0} {MKBS_1 4 4 KBS PBIAS VIN 1} {MKBS_2 4 4 KBS PBIAS VIN 0}
-        {MKBS_3 4 4 KBS PBIAS VIN 1} {MKBS_4 4 4 KBS PBIAS VIN 0} {MKBS_5 4 4 KBS PBIAS VIN 1}
-    }}
-    {p VIN {VIN B DRV SP G} {B SP} {
-        {dummy 1 0.5 {} {} {} 0}
-        {MOP_0 1 0.5 DRV B VIN 0} {MOP_1 1 0.5 DRV B VIN 0} {MOP_2 1 0.5 DRV B VIN 0}
-        {MPB 1 0.5 B B VIN 0}
-        {MOP_3 1 0.5 DRV B VIN 1} {MOP_4 1 0.5 DRV B VIN 1} {MOP_5 1 0.5 DRV B VIN 1}
-        {dummy 1 0.5 {} {} {} 1} {MSD 2 0.5 SP SP VIN 0} {MSM 2 0.5 G SP VIN 1} {dummy 1 0.5 {} {} {} 1}
-    }}
-    {n VSS {VSS DN B SP G X DP VGN Y YG L2} {DN G VGN NBIAS} {
-        {dummy 2 0.5 {} {} {} 0}
-        {MDN_0 2 0.5 DN DN VSS 0} {MNM_0 2 0.5 B DN VSS 0} {MNM_1 2 0.5 B DN VSS 0} {MDN_1 2 0.5 DN DN VSS 0}
-        {MNM_2 2 0.5 B DN VSS 0} {MNM_3 2 0.5 B DN VSS 0}
-        {MNM_4 2 0.5 B DN VSS 1} {MNM_5 2 0.5 B DN VSS 1}
-        {MDN_2 2 0.5 DN DN VSS 1} {MNM_6 2 0.5 B DN VSS 1} {MNM_7 2 0.5 B DN VSS 1} {MDN_3 2 0.5 DN DN VSS 1}
-        {dummy 2 0.5 {} {} {} 1}
-        {MSN 16 2 SP VGN X 0} {MNG 4 0.5 G G YG 0} {MCN_0 2 0.5 DP G X 0} {MCN_1 2 0.5 DP G X 1}
-        {MNY 8 2 VGN VGN Y 0} {MRJ_0 6 1 L2 NBIAS VSS 0} {MRJ_1 6 1 L2 NBIAS VSS 1}
-    }}
-    {p X {DN X VSS Y YG} {VSS} {
-        {MCP_0 8 2 DN VSS X 0} {MCP_1 8 2 DN VSS X 1} {MCP_2 8 2 DN VSS X 0} {MCP_3 8 2 DN VSS X 1}
-        {well Y} {MPY_0 8 2 VSS VSS Y 0} {MPY_1 8 2 VSS VSS Y 1}
-        {well YG} {MPG 8 0.5 VSS VSS YG 0}
-    }}
-    {n VSS {VSS DRV A L} {A NBIAS L2} {
-        {dummy 1 0.5 {} {} {} 0}
-        {MON_0 1 0.5 DRV A VSS 0} {MON_1 1 0.5 DRV A VSS 0}
-        {MNA 1 0.5 A A VSS 0}
-        {MON_2 1 0.5 DRV A VSS 1} {MON_3 1 0.5 DRV A VSS 1}
-        {dummy 1 0.5 {} {} {} 1}
-        {MNDB_0 1 4 A NBIAS VSS 0} {MNDB_1 1 4 A NBIAS VSS 1} {MNDB_2 1 4 A NBIAS VSS 0}
-        {MRI_0 1 4 L NBIAS VSS 0} {MRI_1 1 4 L NBIAS VSS 1} {MRI_2 1 4 L NBIAS VSS 0} {MRI_3 1 4 L NBIAS VSS 1}
-        {MCL2 1 0.45 A L2 VSS 0}
-    }}
-}
 
 # CAPACITOR HEIGHTS
 # Cm is a 2 x 2 and CB a 2 x 4 array of cap_cmim units in one column, since the
 # generator stops at 30 um a side. CB sits above Cm, with its Metal5 plates led out
 # from their lower edge to the trunk of X.
-set cm_unit 22.0
-set cb_unit 22.6
-set cb_rows 4
 set cap_y [expr {$gate_y - 28.0}]
 set cb_pitch [expr {$cb_unit + 1.8}]
 set cb_reach [expr {$cb_pitch * $cb_rows / 2.0}]
@@ -412,16 +507,36 @@ set lead_y [expr {$cb_y - $cb_reach - 0.8}]
 # TRUNK PLAN
 # The boost rows are planned first. Every boost net on more than one track gets
 # the lowest trunk column that is free over its height, so columns of amplifier
-# nets are reused above the amplifier.
+# nets are reused above the amplifier. Nets that the amplifier's rows share with
+# the boost (PBIAS and the inputs) join their trunks too.
 set planning 1
 set boost_base $base
-foreach spec $boost_rows {
+foreach spec $boost_specs {
     row {*}$spec
 }
+set top_y $base
 set base $boost_base
 set planning 0
 lappend plan_y(X) $lead_y
-lappend plan_y(PBIAS) $ea_pbias_y
+foreach net [array names loose_y] {
+    if {[info exists plan_y($net)]} {
+        lappend plan_y($net) {*}$loose_y($net)
+        set shared($net) $loose_y($net)
+    }
+}
+
+# GP string along x above the rows, with CGP at its right end. GP and VSS both end
+# on the left, GP on the lowest segment and VSS on the highest.
+set string_x [expr {$row_x + 2.5}]
+set string_y [expr {$top_y + 3.0}]
+set segment_pitch [dict get $string pitch]
+set segments [dict get $string segments]
+set string_w [dict get $string w]
+set string_l [dict get $string l]
+set gp_y [expr {$string_y + $string_w / 2.0}]
+set vss_y [expr {$string_y + $segment_pitch * ($segments - 1) + $string_w / 2.0}]
+lappend plan_y(GP) $gp_y
+lappend plan_y(VSS) $vss_y
 
 proc span {heights} {
     list [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
@@ -454,9 +569,8 @@ proc pack {items first} {
     }
 }
 
-# The boost is sensitive to wiring on B and DN and on its sense nodes (SP, G), so
-# these nets get the trunk columns next to the rows.
-set near {B DN SP G}
+# The detector's nodes get the trunk columns next to the rows
+set near {DN DP SP G}
 set waiting {}
 set waiting_near {}
 foreach net [array names plan_y] {
@@ -472,14 +586,68 @@ pack $waiting 0
 pack $waiting_near [llength [array names taken]]
 set columns [llength [array names taken]]
 set row_x [expr {max($row_x, $edge_x + 1.8 + $column * $columns)}]
+set string_x [expr {max($string_x, $row_x + 2.5)}]
 
 # BOOST ROWS
-via 3 $trunk_x(PBIAS) $ea_pbias_y
-lappend trunk_y(PBIAS) $ea_pbias_y
-foreach spec $boost_rows {
+foreach net [array names shared] {
+    foreach y $shared($net) {
+        via 3 $trunk_x($net) $y
+        lappend trunk_y($net) $y
+    }
+}
+foreach spec $boost_specs {
     row {*}$spec
 }
 lappend trunk_y(X) $lead_y
+
+# GP STRING
+# The segments' implants and EXTBlock merge at this pitch. Their Metal1 pads are
+# joined in turn at the right and left ends into one series string.
+for {set k 0} {$k < $segments} {incr k} {
+    getcell $segment child 0 0 parent [um $string_x] [um [expr {$string_y + $segment_pitch * $k}]]
+    identify RGP[expr {$k + 1}]
+}
+for {set k 0} {$k < $segments - 1} {incr k} {
+    set pad_x [expr {$k % 2 ? $string_x - 0.41 : $string_x + $string_l + 0.15}]
+    set low [expr {$string_y + $segment_pitch * $k + 0.02}]
+    rect m1 $pad_x $low [expr {$pad_x + 0.26}] [expr {$low + $segment_pitch + 0.46}]
+}
+foreach y [list $gp_y $vss_y] {
+    rect m1 [expr {$string_x - 1.3}] [expr {$y - 0.15}] [expr {$string_x - 0.2}] [expr {$y + 0.15}]
+    via 1 [expr {$string_x - 1.1}] $y
+    hwire m2 $y [expr {$string_x - 1.7}] [expr {$string_x - 1.1}]
+    via 2 [expr {$string_x - 1.7}] $y
+}
+
+# GP CAPACITOR
+# Its top plate reaches GP's track on a TopMetal1 tab, and its bottom plate VSS's
+# track on a Metal5 tab, both left of the unit.
+set cgp_params [sg13g2::cap_cmim_check [dict merge [sg13g2::cap_cmim_defaults] \
+    [list w $cgp_unit l $cgp_unit nx 1 ny 1 doports 0]]]
+set cgp_half [expr {$cgp_unit / 2.0 + 0.6}]
+set cgp_x [expr {$string_x + $string_l + 3.0 + $cgp_half}]
+set cgp_y [expr {$gp_y + $cgp_unit / 2.0 - 1.7}]   ;# tab wholly on the top plate
+getcell [magic::gencell_makecell sg13g2::cap_cmim {*}$cgp_params] child 0 0 parent [um $cgp_x] [um $cgp_y]
+identify CGP
+
+set tab_x [expr {$cgp_x - $cgp_half - 1.2}]
+rect m6 [expr {$tab_x - 0.82}] [expr {$gp_y - 0.82}] [expr {$cgp_x - $cgp_half + 1.5}] [expr {$gp_y + 0.82}]
+cut via5 [expr {$tab_x - 0.31}] [expr {$gp_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$gp_y + 0.31}]
+hwire m5 $gp_y [expr {$tab_x - 1.2}] $tab_x
+via 4 [expr {$tab_x - 1.2}] $gp_y
+hwire m4 $gp_y [expr {$tab_x - 2.0}] [expr {$tab_x - 1.2}]
+via 3 [expr {$tab_x - 2.0}] $gp_y
+hwire m3 $gp_y $trunk_x(GP) [expr {$tab_x - 2.0}]
+via 3 $trunk_x(GP) $gp_y
+lappend trunk_y(GP) $gp_y
+
+rect m5 [expr {$tab_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$cgp_x - $cgp_half + 0.1}] [expr {$vss_y + 0.3}]
+via 4 $tab_x $vss_y
+hwire m4 $vss_y [expr {$tab_x - 0.8}] $tab_x
+via 3 [expr {$tab_x - 0.8}] $vss_y
+hwire m3 $vss_y $trunk_x(VSS) [expr {$tab_x - 0.8}]
+via 3 $trunk_x(VSS) $vss_y
+lappend trunk_y(VSS) $vss_y
 
 # TRUNKS
 # Trunks that share a column must stay apart
@@ -579,7 +747,7 @@ via 1 [expr {$x + 1.2}] $y1
 foreach net {VIN VSS DRV} {
     label_port $net m4 $trunk_x($net) [tcl::mathfunc::max {*}$trunk_y($net)]
 }
-foreach net {INP INN PBIAS GATE NBIAS QS QK} {
+foreach net {INP INN PBIAS NBIAS GATE BST BOOST} {
     label_port $net m3 [expr {$edge_x + 0.1}] $track_y($net)
 }
 label_port VOUT m4 $cap_x [expr {$vout_y - 2.0}]

@@ -2,7 +2,7 @@
 set root [pwd]
 
 # signoff's netlist holds the drawn core alone, so the cells that stay schematic are added
-set schematic_cells {ldo_bias ldo_boost ldo_guard ldo_pass ldo_divider}
+set schematic_cells {ldo_bias ldo_boost ldo_pass ldo_divider}
 
 proc give_up {reason} {
     puts "model: no figure, $reason"

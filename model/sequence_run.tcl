@@ -69,7 +69,7 @@ proc run_deck {name deck edges extra} {
 # The closed loop with every cell inlined, so that the run folder holds all it reads
 proc transistor_cells {path} {
     set text [read_file build/extracted/ldo_core.spice]
-    foreach cell {ldo_bias ldo_guard ldo_pass ldo_divider} {
+    foreach cell {ldo_bias ldo_pass ldo_divider} {
         append text "\n" [read_file build/netlist/$cell.spice]
     }
     foreach level {src/ldo_open.spice src/ldo.spice} {

@@ -1,5 +1,5 @@
 * Mekvo core: the error amplifier and the boost, drawn together as one cell
-.subckt ldo_core VIN VSS INP INN VOUT DRV GATE PBIAS NBIAS QS QK
-xea VIN VSS INP INN VOUT DRV GATE PBIAS ldo_ea
-xboost VIN VSS VOUT DRV PBIAS NBIAS QS QK ldo_boost
+.subckt ldo_core VIN VSS INP INN VOUT DRV GATE PBIAS NBIAS BST BOOST
+xea VIN VSS INP INN VOUT DRV GATE PBIAS BST ldo_ea
+xboost VIN VSS VOUT BOOST PBIAS NBIAS INP INN ldo_boost
 .ends ldo_core

@@ -12,6 +12,8 @@ set figures {
     startup {vout_err_mv ibias_na vout_peak_v}
     startup_peak {vout_peak_v}
     train {dev_mv end_err_mv}
+    boost {rest_na peak_fall_ua onset_fall_ns charge_fall_pc return_fall_pct drive80_fall_ua tail_vsd_fall_v
+        peak_rise_ua onset_rise_ns charge_rise_pc return_rise_pct drive80_rise_ua tail_vsd_rise_v}
 }
 
 # BASE COPY
@@ -42,11 +44,11 @@ proc simulate {copy bench out} {
     list $status $output
 }
 
-proc run_standin {standin benches} {
+proc run_standin {standin benches {target src/ldo_open.spice}} {
     global base work cases_dir
     set copy [file join $work $standin]
     file copy $base $copy
-    file copy -force [file join $cases_dir $standin.spice] [file join $copy src ldo_open.spice]
+    file copy -force [file join $cases_dir $standin.spice] [file join $copy $target]
     set others [lsearch -all -inline -not -exact $benches static]
     if {[llength $others] > 0} {
         simulate $copy $others build/test_$standin
@@ -246,7 +248,7 @@ if {$runs < 2} {
 set missing [file join $work missing]
 file copy $base $missing
 file delete [file join $missing src ldo_open.spice]
-foreach bench [dict keys $figures] {
+foreach bench [lsearch -all -inline -not -exact [dict keys $figures] boost] {
     lassign [simulate $missing $bench build/test_$bench] status output
     set printed {}
     foreach log [glob -nocomplain [file join $missing build test_$bench spec $bench * run.log]] {
@@ -259,5 +261,49 @@ foreach bench [dict keys $figures] {
     check missing_include_$bench {$status != 0 && [llength $printed] == 0} \
         {signoff exit status $status, figures printed: '$printed', output: $output}
 }
+
+# BOOST BLOCK BENCH
+# The fixture is replaced, so I_B is a known waveform, unlike on the two edges
+set fixture bench/blocks/boost_fixture.spice
+run_standin boost_known {boost} $fixture
+foreach {name value tolerance} {
+    rest_na 0.5 0.02 peak_fall_ua 10 0.05 peak_rise_ua 4 0.05 onset_fall_ns 26.67 1.5 onset_rise_ns 11.67 1.5
+    charge_fall_pc 0.40 0.005 charge_rise_pc 0.14 0.003 return_fall_pct 40.1 1 return_rise_pct 0.36 0.05
+    drive80_fall_ua 4.8 0.15 drive80_rise_ua 0.006 0.001 tail_vsd_fall_v 0.30 0.005 tail_vsd_rise_v 0.24 0.005
+} {
+    expect boost_known_$name boost_known boost "" $name $value $tolerance
+}
+
+# an edge with no boost current prints only the rest figure
+run_standin boost_silent {boost} $fixture
+expect boost_silent_rest boost_silent boost "" rest_na 0.5 0.02
+set log [run_log boost_silent boost]
+set printed {}
+foreach name [lrange [dict get $figures boost] 1 end] {
+    if {[regexp -line "^$name = " $log]} {
+        lappend printed $name
+    }
+}
+check boost_silent_edges {$log ne "" && [llength $printed] == 0 && [regexp -line {^no figure: } $log]} \
+    {printed $printed, or no run log or "no figure" line}
+
+run_standin boost_stuck {boost} $fixture
+expect_none boost_stuck boost_stuck boost
+
+# without its fixture the deck must fail and print nothing
+set missing_fixture [file join $work missing_fixture]
+file copy $base $missing_fixture
+file delete [file join $missing_fixture $fixture]
+lassign [simulate $missing_fixture boost build/test_boost] status output
+set printed {}
+foreach log [glob -nocomplain [file join $missing_fixture build test_boost spec boost * run.log]] {
+    foreach name [dict get $figures boost] {
+        if {[figure [read_file $log] $name] ne ""} {
+            lappend printed $name
+        }
+    }
+}
+check missing_fixture_boost {$status != 0 && [llength $printed] == 0} \
+    {signoff exit status $status, figures printed: '$printed', output: $output}
 
 file delete -force $work

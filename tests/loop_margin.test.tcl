@@ -95,6 +95,19 @@ proc flat_gain {gain frequency} {
     list $gain 0.0
 }
 
+# 0.5 (1 + jf/1 kHz) / (1 + jf/100 kHz)^2: under 1 at low frequency, above it over a band
+proc band_pass {frequency} {
+    set x [expr {$frequency / 1e3}]
+    set re 0.5
+    set im [expr {0.5 * $x}]
+    set y [expr {$frequency / 1e5}]
+    foreach pole {1 2} {
+        set scale [expr {1.0 + $y * $y}]
+        lassign [list [expr {($re + $im * $y) / $scale}] [expr {($im - $re * $y) / $scale}]] re im
+    }
+    list $re $im
+}
+
 # TWO POLES
 # A0 1000, 100 Hz and 100 kHz: y = fc/f2 solves y^2 (1 + y^2) = 1, so
 # fc = 78.615 kHz, pm = 90 + atan(f1/fc) - atan(y) = 51.90 degrees,
@@ -153,6 +166,26 @@ check no_crossover {$code != 0 && ![has_figure $output]} {exit $code, output '$o
 
 lassign [run_script [write_file below_one.txt [tian_rows {flat_gain 0.5}]]] code output
 check crossover_at_first_point {$code != 0 && ![has_figure $output]} {exit $code, output '$output'}
+
+# BAND LOOP
+# Past 1 kHz |T| = 0.5 (f/1 kHz) / (1 + y^2) with y = f/100 kHz, so it crosses down where
+# y^2 - 50 y + 1 = 0, y = 49.98, at 4.998 MHz, where the phase is atan(4998) - 2 atan(49.98) = -87.72
+# degrees: pm = 92.28 degrees, and the phase never reaches -180.
+lassign [run_script --band [write_file band.txt [tian_rows band_pass]]] code output
+set pm [figure $output pm_deg]
+set ugf [figure $output ugf_khz]
+check band_pm {$code == 0 && $pm ne "" && abs($pm - 92.28) <= 0.5} {exit $code, pm_deg '$pm'}
+check band_ugf {$ugf ne "" && abs($ugf / 4998.0 - 1.0) <= 0.02} {ugf_khz '$ugf'}
+check band_no_gm {[figure $output gm_db] eq ""} {gm_db printed for a loop whose phase stays above -180}
+
+lassign [run_script [write_file band_plain.txt [tian_rows band_pass]]] code output
+check band_needs_option {$code != 0 && ![has_figure $output]} {exit $code, output '$output'}
+
+lassign [run_script --band [write_file band_two_pole.txt [tian_rows two_pole]]] code output
+check band_refuses_high_start {$code != 0 && ![has_figure $output]} {exit $code, output '$output'}
+
+lassign [run_script --band [write_file band_flat.txt [tian_rows {flat_gain 0.5}]]] code output
+check band_no_crossover {$code != 0 && ![has_figure $output]} {exit $code, output '$output'}
 
 # BROKEN FILES
 set good [tian_rows two_pole]

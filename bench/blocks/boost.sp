@@ -1,84 +1,118 @@
-* ldo_boost block bench
-.param vdrv=0.8
+* ldo_boost block bench: the boost current on edges of the load step's shape
+.include bench/blocks/boost_fixture.spice
 
-Vin vin 0 dc {vdd} pwl(0 0 10u {vdd})
-xbias vin 0 pbias nbias ldo_bias
-xboost vin 0 vout drv pbias nbias qs qk ldo_boost
-* the opposite-path block, which acts on the recovery of each shaped edge
-xguard vin 0 vout nbias qs qk ldo_guard
+* SUPPLY AND REFERENCE
+Vsup vin 0 PWL(0 0 10u {vdd})
+Vref vref_src 0 0.6
+Rref vref_src vref 10k
 
-* bias cell alone, to split off its supply current
-Vinref vinref 0 dc {vdd} pwl(0 0 10u {vdd})
-xbiasref vinref 0 pbiasref nbiasref ldo_bias
-
-* VOUT: 100 mV ramps in 100 ns, 5 mV ramps in 1 us, then a 100 mV dip and a 100 mV bump shaped
-* like the load step's edges, 80 ns out and 400 ns back
-Vsrc vsrc 0 pwl(0 1.2 100u 1.2 100.1u 1.1 200u 1.1 200.1u 1.2 300u 1.2 301u 1.195 400u 1.195 401u 1.2
-+ 450u 1.2 450.04u 1.17 450.08u 1.1 450.2u 1.115 450.48u 1.2
-+ 550u 1.2 550.04u 1.23 550.08u 1.3 550.2u 1.285 550.48u 1.2)
+* VOUT
+* At rest, then a dip and a bump shaped like the load step's edges: 80 ns out, 400 ns back. The
+* rising edge's figures agree within 0.1 % for rests of 100 to 450 us; the falling edge's move with the
+* rest's length, because that half fires near VOUT's turn (design notes, Boost)
+Vshape vsrc 0 PWL(0 1.2 100u 1.2 100.04u 1.17 100.08u 1.1 100.2u 1.115 100.48u 1.2
++ 200u 1.2 200.04u 1.23 200.08u 1.3 200.2u 1.285 200.48u 1.2)
 Rsrc vsrc vout 10
 
-* DRV held, with the next stage's gate load
-Vdrv drv 0 {vdrv}
-XCload drv vin cap_cmim w=55u l=55u m=1
+* CORE, WITH I_B TAKEN BETWEEN BST AND BOOST
+xfix vin 0 vref vout bst boost boost_fixture
+Vbst bst boost 0
 
-.options method=gear reltol=1e-4
+* BIAS MONITOR
+xcopy ibias xfix.pbias vin vin sg13_hv_pmos w=1u l=4u ng=1
+Vibias ibias 0 0.9
+
 .control
 set num_threads=1
-save i(Vin) i(Vinref) i(Vdrv)
-tran 2n 560u 0 50n
+save v(vout) v(vin) i(vbst) i(vibias) v(xfix.xcore.xea_tb)
+tran 1n 210u 0 5n
 
 * REST
-meas tran ivin avg i(Vin) from=90u to=100u
-meas tran ibias avg i(Vinref) from=90u to=100u
-meas tran idrv avg i(Vdrv) from=90u to=100u
-let bias_na = -ibias*1e9
-let iq_na = (ibias - ivin)*1e9
-let idle_na = idrv*1e9
-
-* LARGE RAMPS
-let isink = -(i(Vdrv) - idrv)
-let isource = i(Vdrv) - idrv
-meas tran qdn integ isink from=100u to=102u
-meas tran qup integ isource from=200u to=202u
-let qgain_dn_pf = qdn/0.1*1e12
-let qgain_up_pf = qup/0.1*1e12
-
-* DECAY
-meas tran ipk max isink from=100u to=101u
-let i10 = 0.1*ipk
-meas tran tdecay when isink=i10 fall=last from=100u to=102u
-let decay_ns = (tdecay - 100.1u)*1e9
-
-* SMALL RAMPS
-meas tran qsdn integ isink from=300u to=303u
-meas tran qsup integ isource from=400u to=403u
-let qs = qsdn
-if abs(qsup) > abs(qsdn)
-  let qs = qsup
+meas tran ib avg i(vibias) from=90u to=100u
+meas tran rest avg i(vbst) from=90u to=100u
+meas tran vrest avg v(vout) from=90u to=100u
+if (ib < 100n) | (abs(vrest - 1.2) > 0.005)
+  echo "no figure: bias or VOUT out of range at rest"
+  quit 0
 end
-let qgain_small_pf = qs/0.005*1e12
+let rest_na = rest*1e9
+echo "rest_na = $&rest_na"
 
-* EDGES OF THE STEP'S SHAPE
-* net charge into DRV over each edge and its recovery, so an opposite path that fires on the way back
-* takes its charge off
-meas tran qfall integ isink from=450u to=452u
-meas tran qrise integ isource from=550u to=552u
-let q_fall_pc = qfall*1e12
-let q_rise_pc = qrise*1e12
-let charge_ratio = qrise/qfall
+* Each edge grows until VOUT turns at its extreme, and its return runs from there for 1 us. The
+* onset runs from VOUT's first 10 mV to half of I_B's peak. drive80 is the drive that the boost pair
+* can still give into DRV 80 ns after VOUT turns, k I_TB = 12 I_B (MBT three times MBD, short
+* mirrors of four). A meas that finds no crossing keeps the previous edge's value, so an onset
+* that starts before this edge's 10 mV point prints nothing, and an edge whose I_B stays under
+* 0.1 uA is not measured at all.
 
-* A stuck bias leaves the cell without current, so nothing is printed then.
-if bias_na > 100 & iq_na > 20
-  echo "iq_na = $&iq_na"
-  echo "idle_na = $&idle_na"
-  echo "qgain_dn_pf = $&qgain_dn_pf"
-  echo "qgain_up_pf = $&qgain_up_pf"
-  echo "qgain_small_pf = $&qgain_small_pf"
-  echo "decay_ns = $&decay_ns"
-  echo "q_fall_pc = $&q_fall_pc"
-  echo "q_rise_pc = $&q_rise_pc"
-  echo "charge_ratio = $&charge_ratio"
+* FALL EDGE
+meas tran t10 when v(vout)=1.19 fall=1 from=100u
+meas tran tturn min_at v(vout) from=100u to=100.48u
+meas tran peak max i(vbst) from=100u to=100.999u
+meas tran tpeak max_at i(vbst) from=100u to=100.999u
+if peak < 0.1u
+  echo "no figure: no boost current on the fall edge"
+else
+  let half = peak/2
+  meas tran thalf when i(vbst)=$&half rise=1 from=$&t10
+  let tback = tturn + 1u
+  let t80 = tturn + 80n
+  meas tran qgrow integ i(vbst) from=100u to=$&tturn
+  meas tran qreturn integ i(vbst) from=$&tturn to=$&tback
+  meas tran i80 find i(vbst) at=$&t80
+  meas tran vtail find v(xfix.xcore.xea_tb) at=$&tpeak
+  meas tran vsupply find v(vin) at=$&tpeak
+  if (thalf < t10) | (qgrow <= 0)
+    echo "no figure: the fall edge's boost current starts before VOUT's first 10 mV"
+  else
+    let peak_ua = peak*1e6
+    let onset_ns = (thalf - t10)*1e9
+    let charge_pc = qgrow*1e12
+    let return_pct = qreturn/qgrow*100
+    let drive80_ua = i80*12*1e6
+    let tail_vsd_v = vsupply - vtail
+    echo "peak_fall_ua = $&peak_ua"
+    echo "onset_fall_ns = $&onset_ns"
+    echo "charge_fall_pc = $&charge_pc"
+    echo "return_fall_pct = $&return_pct"
+    echo "drive80_fall_ua = $&drive80_ua"
+    echo "tail_vsd_fall_v = $&tail_vsd_v"
+  end
+end
+
+* RISE EDGE
+meas tran t10 when v(vout)=1.21 rise=1 from=200u
+meas tran tturn max_at v(vout) from=200u to=200.48u
+meas tran peak max i(vbst) from=200u to=200.999u
+meas tran tpeak max_at i(vbst) from=200u to=200.999u
+if peak < 0.1u
+  echo "no figure: no boost current on the rise edge"
+else
+  let half = peak/2
+  meas tran thalf when i(vbst)=$&half rise=1 from=$&t10
+  let tback = tturn + 1u
+  let t80 = tturn + 80n
+  meas tran qgrow integ i(vbst) from=200u to=$&tturn
+  meas tran qreturn integ i(vbst) from=$&tturn to=$&tback
+  meas tran i80 find i(vbst) at=$&t80
+  meas tran vtail find v(xfix.xcore.xea_tb) at=$&tpeak
+  meas tran vsupply find v(vin) at=$&tpeak
+  if (thalf < t10) | (qgrow <= 0)
+    echo "no figure: the rise edge's boost current starts before VOUT's first 10 mV"
+  else
+    let peak_ua = peak*1e6
+    let onset_ns = (thalf - t10)*1e9
+    let charge_pc = qgrow*1e12
+    let return_pct = qreturn/qgrow*100
+    let drive80_ua = i80*12*1e6
+    let tail_vsd_v = vsupply - vtail
+    echo "peak_rise_ua = $&peak_ua"
+    echo "onset_rise_ns = $&onset_ns"
+    echo "charge_rise_pc = $&charge_pc"
+    echo "return_rise_pct = $&return_pct"
+    echo "drive80_rise_ua = $&drive80_ua"
+    echo "tail_vsd_rise_v = $&tail_vsd_v"
+  end
 end
 .endc
 .end

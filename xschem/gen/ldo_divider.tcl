@@ -1,4 +1,5 @@
-# Types out ldo_divider.sch and ldo_divider.sym: sixteen identical rhigh units, eight a half.
+# Types out ldo_divider.sch and ldo_divider.sym: sixteen identical rhigh units, eight a half,
+# and the feed-forward capacitor across the upper half.
 source [file join [file dirname [info script]] table.tcl]
 
 # DEVICES
@@ -12,6 +13,10 @@ foreach half {upper lower} top {VOUT FB} bottom {FB VSS} first {1 9} {
         lappend devices [list R[expr {$first + $i - 1}] rhigh [list $plus $minus VSS] {w=3e-6 l=80e-6 b=0} "matched unit"]
     }
 }
+lappend devices {"FEED-FORWARD CAPACITOR"}
+lappend devices {CF1 cmim {VOUT FB} {w=22e-6 l=22e-6} "C_ff across the upper half, one of three 22 um units"}
+lappend devices {CF2 cmim {VOUT FB} {w=22e-6 l=22e-6} "unit of C_ff"}
+lappend devices {CF3 cmim {VOUT FB} {w=22e-6 l=22e-6} "unit of C_ff"}
 lappend devices {"WIRE LOAD"}
 lappend devices {C1 cpara {FB VSS} {C=10f} "FB route to the error amplifier"}
 

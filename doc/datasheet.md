@@ -1,7 +1,7 @@
 # Mekvo: 1.200 V capless LDO for an always-on domain, IHP SG13G2
 
 Mekvo regulates 1.200 V from a 1.62 to 1.98 V supply for loads of 10 uA to 5 mA, on the load's own
-500 pF cap_cmim decap and with no external capacitor. It draws 7.9 uA at light load. A coupling
+500 pF cap_cmim decap and with no external capacitor. It draws 7.7 uA at light load. A coupling
 capacitor from VOUT into a class-AB peak detector boosts the gate driver on load edges, so a 0.1 to
 5 mA step in 200 ns moves VOUT by at most 150 mV. It is built from sg13_hv devices only, and the
 reference is 0.600 V from a 10 kOhm source.
@@ -9,30 +9,31 @@ reference is 0.600 V from a 10 kOhm source.
 ## Block diagram
 
 ```
-   VIN ─────────┬──────────────────┬─────────────────┬──────────────┐
-                │                  │                 │              │
-  VREF ─INP─►┌──┴───────────┐  ┌───┴───────┐   ┌─────┴─────┐        │
-             │ ldo_ea       │  │ ldo_boost │   │ ldo_pass  │        │
-             │ OTA, pass    │  │ CB, peak  │   │ PMOS      │        │
-   FB ─INN──►│ copy in tail ├DRV┤ detectors ├─┐ │ 630/0.45  │        │
-             │ Cm ──GATE────┼──┼───────────┼─┴►│ GATE      ├─VOUT ──┴─► load, 500 pF
-             └──┬───────────┘  └───▲───────┘   └───────────┘   │
-                │ PBIAS            │ VOUT                        │
-             ┌──┴───────┐          └─────────────────────────────┤
-             │ ldo_bias │ PBIAS, NBIAS to ldo_boost              │
-             └──────────┘     ┌─────────────┐                    │
-                              │ ldo_guard   ├◄───────────────────┤
-             QS, QK to boost ◄┤ slow copy   │                    │
-                              └─────────────┘                    │
-                              ┌─────────────┐                    │
-   FB ◄───────────────────────┤ ldo_divider ├◄───────────────────┘
+   VIN ─────────┬──────────────────┬─────────────────┐
+                │                  │                 │
+  VREF ─INP─►┌──┴───────────┐  ┌───┴───────────┐ ┌───┴───────┐
+             │ ldo_ea       │  │ ldo_boost     │ │ ldo_pass  │
+   FB ─INN──►│ OTA, pass    │  │ CB, class-AB  │ │ PMOS      │
+             │ copy in tail,│  │ detector,     │ │ 630/0.45  │
+             │ boost pair   │◄─┤ halves steered│ │           │
+             │ on BST       │  │ by FB, VREF   │ │           │
+             │ Cm ──GATE────┼──┼───────────────┼►│ GATE      ├─VOUT ─┬─► load, 500 pF
+             └──┬───────────┘  └───▲───────────┘ └───────────┘       │
+                │ PBIAS            │ VOUT                            │
+             ┌──┴───────┐          └─────────────────────────────────┤
+             │ ldo_bias │ PBIAS, NBIAS to ldo_boost                  │
+             └──────────┘                                            │
+                              ┌─────────────┐                        │
+   FB ◄───────────────────────┤ ldo_divider ├◄───────────────────────┘
+                              │ with C_ff   │
                               └─────────────┘
 ```
 
 The error amplifier's tail follows the pass current through a 1/286 copy of the pass device, so the
 loop's crossover rises with load and one compensation capacitor (Cm, 2.9 pF from GATE to VOUT)
-serves the whole range. The boost sinks current from the driver when VOUT falls and sources it when
-VOUT rises, each behind a dead band, and `ldo_guard` blocks the opposite path while VOUT recovers.
+serves the whole range. The boost's detector gives only a magnitude, the boost current I_B, which
+raises the tail of a second input pair in the amplifier. Each half of the detector is passed on
+only while the error has its sign, so the amplifier chooses the direction.
 
 ## Pins
 
@@ -55,43 +56,46 @@ VOUT rises, each behind a dead band, and `ldo_guard` blocks the opposite path wh
 
 ## Characteristics
 
-Every figure comes from one `signoff run signoff/mekvo.toml`, the CI run on a clean clone of circuit
-revision 3865881. The error amplifier and the boost are simulated from the extraction of their
-drawn core (Magic, C only), and the bias cell, guard, pass device and divider from their schematics
-with estimated wire loads. Corners are typ (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, wcs) and
-fast (ff, 1.98 V, 105 C, bcs). Min and max are taken over the three corners unless the conditions
-say otherwise, and mismatch figures come from 30 fixed-seed samples a corner. The two model rows come
-from `signoff sim signoff/mekvo.toml model` at typical, which compares the model with the
-transistors' step.
+Every figure comes from one `signoff run signoff/mekvo.toml` of the revision that brought in the
+steered boost (four threshold units, three C_ff units, CGP of 1 pF). The error amplifier and the
+boost are simulated from the extraction of their drawn core (Magic, C only), and the bias cell, pass
+device and divider from their schematics with estimated wire loads. Corners are typ (tt, 1.80 V,
+27 C), slow (ss, 1.62 V, -40 C, wcs) and fast (ff, 1.98 V, 105 C, bcs). Min and max are taken over
+the three corners unless the conditions say otherwise, and mismatch figures come from 30 fixed-seed
+samples a corner. The model rows have no figure on this revision, because the model still describes
+the injection boost.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Status |
 |---|---|---|---|---|---|---|
-| VOUT error | 10 uA, 1 mA and 5 mA | -4.53 | -3.29 (1 mA) | -1.55 | within 25 mV | met |
-| Static error, mean +/- 3 sigma | 1 mA, untrimmed | -13.74 | | 10.63 | within 25 mV | met |
-| Quiescent current | 10 uA, typ only | | 7.90 | | at most 20 uA (stretch 10) | met |
-| Phase margin | 10 uA, 1 mA, 5 mA | 51.5 (fast, 10 uA) | 61.8 (1 mA) | 69.4 | at least 45 deg | met |
-| Undershoot, 0.1 to 5 mA in 200 ns | | 130.5 | 130.5 | 148.6 (slow) | at most 150 mV | met |
-| Overshoot, 5 to 0.1 mA in 200 ns | | 108.7 | 108.7 | 143.9 (fast) | at most 150 mV | met |
-| Settling to 10 mV after the rising / falling edge | | 0.68 / 3.28 | 1.00 / 3.34 | 1.00 / 3.48 | at most 10 us | met |
-| Rebound after the rising / falling edge | | 0.02 / 55.6 | 1.8 / 64.1 | 3.2 / 72.1 | at most 150 mV | met |
-| VOUT at VIN 1.62 V and 5 mA | slow, -40 and 105 C | 1.1957 | | 1.1959 | 1.176 to 1.224 V | met |
-| PSRR at 1 kHz | 1 mA | 47.7 (slow) | 49.5 | 49.5 | at least 45 dB | met |
-| PSRR at 100 kHz | 1 mA, stretch | 10.6 (slow) | 12.8 | 14.4 | at least 26 dB | missed |
-| VOUT error after a 10 us VIN ramp | 100 us after the ramp starts | -3.32 | -3.29 | -3.18 | within 25 mV | met |
+| VOUT error | 10 uA, 1 mA and 5 mA | -4.56 | -3.31 (1 mA) | -1.64 | within 25 mV | met |
+| Static error, mean +/- 3 sigma | 1 mA, untrimmed | -14.79 | | 9.54 | within 25 mV | met |
+| Quiescent current | 10 uA, typ only | | 7.73 | | at most 20 uA (stretch 10) | met |
+| Phase margin | 10 uA, 1 mA, 5 mA | 52.3 (fast, 10 uA) | 71.7 (1 mA) | 80.6 | at least 45 deg | met |
+| Undershoot, 0.1 to 5 mA in 200 ns | | 106.5 | 106.5 | 122.3 (fast) | at most 150 mV | met |
+| Overshoot, 5 to 0.1 mA in 200 ns | | 125.6 | 125.6 | 139.1 (fast) | at most 150 mV | met |
+| Settling to 10 mV after the rising / falling edge | | 0.73 / 1.80 | 0.97 / 2.13 | 0.97 / 2.13 | at most 10 us | met |
+| Rebound after the rising / falling edge | | 0 / 0.4 | 0 / 0.4 | 0 / 16.1 | at most 50 mV | met |
+| VOUT at VIN 1.62 V and 5 mA | slow, -40 and 105 C | 1.1957 | | 1.1958 | 1.176 to 1.224 V | met |
+| PSRR at 1 kHz | 1 mA | 47.8 (slow) | 49.6 | 50.7 | at least 45 dB | met |
+| PSRR at 100 kHz | 1 mA, stretch | 12.3 (slow) | 13.7 | 14.9 | at least 26 dB | missed |
+| VOUT error after a 10 us VIN ramp | 100 us after the ramp starts | -3.31 | -3.31 | -2.99 | within 25 mV | met |
 | Bias branch after the ramp | | 133.4 (slow) | 254.8 | 528.5 | at least 100 nA | met |
-| Highest VOUT during start-up | 10 uA and 1 mA | 1.197 | 1.228 (10 uA) | 1.581 (fast, 10 uA) | at most 1.35 V | missed |
-| Undershoot over mismatch | 90 samples | 122.0 | | 169.5 (fast) | at most 150 mV | missed, 25 over |
-| Overshoot over mismatch | 90 samples | 99.6 | | 166.4 (fast) | at most 150 mV | missed, 8 over |
-| Undershoot at ff and -40 C | | | | 142.1 | at most 150 mV | met |
-| Undershoot / overshoot at ss and 105 C | 1.62 V | | | 160.8 / 165.3 | at most 150 mV | missed |
-| Overshoot at ff, 105 C and 1.62 V | | | | 156.9 | at most 150 mV | missed |
-| VOUT error at ff and -40 C | 10 uA, 1 mA, 5 mA | -4.52 | | -2.59 | within 25 mV | met |
-| Train of twenty edges at 1 us, peak deviation | | 158.4 | 158.4 | 288.3 (slow) | at most 150 mV | missed |
-| Train, VOUT error after 20 us of rest | | -4.10 | -2.31 | -2.31 | within 25 mV | met |
-| Train over mismatch, peak deviation / end error | 30 samples, fast | 131.4 / -13.68 | | 203.0 / 6.55 | 150 mV / 25 mV | missed / met |
-| Boost charge gain spread, sink / source | sigma over mean, 30 samples, typ | | 18.4 / 29.4 % | | at most 10 % | missed |
-| Model against transistors | both step edges, typ (`model` bench, `signoff sim`) | | 7.5 % | | within 20 % | met |
-| Model's own undershoot | typ (`model` bench, `signoff sim`) | | 133.7 mV | | at most 150 mV | met |
+| Highest VOUT during start-up | 10 uA and 1 mA | 1.197 | 1.334 (10 uA) | 1.453 (fast, 10 uA) | at most 1.35 V | missed |
+| Undershoot over mismatch | 90 samples | 95.8 | | 147.2 (fast) | at most 150 mV | met |
+| Overshoot over mismatch | 90 samples | 102.5 | | 163.5 (fast) | at most 150 mV | missed, 8 over |
+| Undershoot at ff and -40 C | | | | 115.2 | at most 150 mV | met |
+| Undershoot / overshoot at ss and 105 C | 1.62 V | | | 149.4 / 168.9 | at most 150 mV | overshoot missed |
+| Overshoot at ff, 105 C and 1.62 V | | | | 149.5 | at most 150 mV | met |
+| VOUT error at ff and -40 C | 10 uA, 1 mA, 5 mA | -4.57 | | -2.40 | within 25 mV | met |
+| Static error at ff and -40 C | 1 mA, 30 samples | -9.57 | | 7.10 | within 25 mV, every sample | met |
+| Train of twenty edges at 1 us, peak deviation | | 124.8 | 152.0 | 153.4 (slow) | at most 150 mV | missed |
+| Train, VOUT error after 20 us of rest | | -2.55 | -2.53 | -2.39 | within 25 mV | met |
+| Train over mismatch, peak deviation / end error | 30 samples, fast | 114.7 / -11.54 | | 149.4 / 11.37 | 150 mV / 25 mV | met |
+| Boost loop, phase margin | 5 mA, error held at 50 to 150 mV | -56.1 (fast) | -47.2 (worst at typ) | | at least 30 deg | missed |
+| Main loop with 15 uA on BST, phase margin | 1 and 5 mA | 18.7 (typ, 1 mA) | 18.7 | 30.99 | at least 30 deg | missed |
+| Boost onset, falling / rising | slow | | | 52.7 / 68.5 | at most 20 ns | missed |
+| Boost charge spread, falling edge | sigma over mean, 30 samples, typ | | 19.4 % | | at most 10 % | missed |
+| Model against transistors | both step edges, typ | | no figure | | within 20 % | open |
 
 The open items, with their causes and the attempts made, are listed in `signoff/pending` and in the
 design notes.
@@ -100,20 +104,24 @@ design notes.
 
 | Part | Area | Source |
 |---|---|---|
-| Core: ldo_ea, ldo_boost | 28174 um2 (161.6 x 173.2 um) | drawn, from `signoff run signoff/core.toml` |
-| ldo_guard | 11100 um2 | estimate |
-| ldo_divider | 16200 um2 | estimate |
-| ldo_pass | 4200 um2 | estimate |
-| ldo_bias | 3300 um2 | estimate |
-| Total | about 63000 um2 | drawn core plus estimates |
+| Core: ldo_ea, ldo_boost | 32953 um2 (142.0 x 232.1 um) | drawn, from `signoff run signoff/core.toml` |
+| ldo_divider | 23100 um2 | estimate |
+| ldo_pass | 4500 um2 | estimate |
+| ldo_bias | 3500 um2 | estimate |
+| Total | about 64000 um2 | drawn core plus estimates |
 
 The estimates take each undrawn block's device footprints from its netlist (a MOS finger as
 (L + 1.4 um) by (W + 1.5 um), a resistor as (L + 1.5 um) by (W + 1 um), a cap_cmim unit as its side
-plus 1.8 um squared) and multiply them by 3.1, the ratio of the drawn core's area to the same sum
+plus 1.8 um squared) and multiply them by 3.33, the ratio of the drawn core's area to the same sum
 over the core's own devices. The pass device and the divider are regular arrays and will likely draw
-smaller.
+smaller. The divider's estimate includes C_ff's three units.
 
 ## Curves
+
+The curves below predate the steered boost: they were drawn on revision 3c7fc41, the last with the
+injection boost, and `make curves` cannot redraw them on this revision, because it draws the model
+beside the transistors and the model has no fit to the steered boost yet. The layout picture is of
+this revision.
 
 The curves come from `make curves` (doc/curves/run.tcl), which runs each bench through
 `signoff sim signoff/mekvo.toml` at the three corners on the extracted core, reruns its deck in a copy
@@ -122,15 +130,17 @@ the `model` bench fits at the same corner.
 
 ![Load step](curve_step.png)
 
-The model follows the peaks of both edges but not the transistors' dip below 1.2 V after the falling
-edge (the rebound of 55 to 72 mV), nor the ringing after the rising edge at typ and fast.
+With the injection boost, the model followed the peaks of both edges but not the transistors' dip
+below 1.2 V after the falling edge (a rebound of 55 to 72 mV then, 0.4 to 16.1 mV with the steered
+boost), nor the ringing after the rising edge at typ and fast.
 
 ![PSRR](curve_psrr.png)
 
 ![Start-up](curve_startup.png)
 
-The start-up curve is at 1 mA. At 10 uA and fast, VOUT peaks at 1.581 V during the ramp, above the
-1.35 V of the own row (see the open items).
+The start-up curve is at 1 mA. At 10 uA and fast, VOUT peaked at 1.581 V during the ramp with the
+injection boost and peaks at 1.453 V with the steered boost, above the 1.35 V of the own row (see the
+open items).
 
 ![Train](curve_train.png)
 

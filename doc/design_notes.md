@@ -48,8 +48,9 @@ a prototype netlist of ``ldo_ea`` and ``ldo_boost`` (not committed), the landed 
 ``ldo_pass`` and ``ldo_divider`` with C_ff added, estimated wire loads of 25 to 50 fF on every inner
 node of the boost and 90 fF on X (the drawn core's extracted wiring was 27 to 120 fF), and the
 regulator's own ``step``, ``train``, ``startup_peak``, ``loop``, ``psrr`` and ``iq`` decks. Figures are
-nominal devices unless a mismatch run is named. The landed design stays in the cells until the new
-one holds every locked row.
+nominal devices unless a mismatch run is named. The injection boost stayed in the cells until the third
+drawn cut held every locked row (see "Four threshold units, the detector's rest oscillation, and the cut
+that landed" below).
 
 The prototype's structure:
 
@@ -321,16 +322,66 @@ of the GP string did not bring the operating point at slow either, so the cause 
 string. The cells keep the injection boost. This drawing is in the history as the commit "Steered
 boost drawn again with return rejection", undone by the one after it.
 
-What is left before the steered boost can replace the landed one:
+#### Four threshold units, the detector's rest oscillation, and the cut that landed
 
-- a rest margin that holds on the extracted core over mismatch without costing the undershoot at fast,
-  and an operating point that converges at slow and 10 uA on the extracted core;
+The third drawing starts from the second and is the one in the cells. Figures are from ``signoff sim``
+of one bench at a time on the extracted core unless a full ``signoff run`` is named.
+
+- **The operating point at slow and 10 uA.** Newton's gmin and source stepping both fail there on the
+  extracted core, and ngspice's own transient fallback ran only 10 us and stopped at VOUT 1.170 V, so
+  the range check gave no figure. A solution exists: the schematic's Newton point is 1.19842 V, and
+  a transient from the same start reaches 1.19830 V within 100 us (1 ms and 2 ms give the same value
+  to 1 uV). Seeding BST, NBIAS, DRV and GATE with the schematic's values let Newton converge, but no
+  subset of them did, and a 1 GOhm shunt on the extracted string's floating body nets (1e15 Ohm from
+  signoff), ``rshunt``, a larger ``gmin``, more iterations and KLU did not help. The loop and PSRR
+  benches therefore take ngspice's transient fallback over 100 us. A review found that such an end
+  point can be a snapshot of a ring (review row 79), so both benches now run the rest state on for
+  20 us and give no figure unless VOUT holds within 0.2 mV. PM at slow and 10 uA is 71.9 deg.
+- **Three samples rang at 1 mA with three threshold units.** A fourth unit on BNF and BNR quieted them:
+  every one of the 90 static samples regulates. It cost the fast step (145.7 / 134.8 mV to 149.3 /
+  145.3 mV, first attempt on the margin), because the onset needs n U_T ln(4/3) more swing at X.
+- **C_ff of four units** across the divider's upper half (second attempt) gave 128.5 / 135.0 mV at fast
+  but rang at ff and -40 C (184.6 mV, rebound 142.0 mV, 100 us to settle). **Three units** (third
+  attempt) gave 142.1 / 139.8 mV at fast, 144.1 / 109.8 mV at typ and 117.7 / 127.4 mV at slow, with PM at
+  least 52.3 deg.
+- **The detector oscillated at rest.** With the stillness check in place, the loop and PSRR benches gave
+  no figure at typ and fast: VOUT moved 0.4 to 2.1 mV in 20 us from a Newton operating point. A
+  transient at typ and 1 mA showed a steady 0.38 mV ring at 0.54 MHz (the same with reltol 1e-6 and
+  4 ns steps), and the boost block bench with VOUT held showed 71 mV peak to peak at X and 238 mV at
+  G. The loop through X, MSN, the SP mirror, G and MCN closes through MNG and MPG into GP, whose string
+  is 680 kOhm with only 0.25 pF on it. With 0.75 pF
+  more on GP, or 0.5 pF on G, X rang by less than 0.1 uV; 0.2 pF on G left 4 mV. CGP is now 1 pF
+  (26 um), which holds GP and loads none of the detector's fast nodes. The rest ripple in the step bench at typ fell
+  from 0.83 mV to 5 uV, and the steps moved to 106.5 / 125.6 mV at typ, 117.4 / 125.9 mV at slow and
+  122.3 / 139.1 mV at fast. The same ring had made the block bench's falling-edge figures depend on
+  where in its cycle the edge arrived (peak 17 to 29 uA and charge 0.01 to 0.39 pC for rests of 100
+  to 450 us at typ).
+- **The planted Cm fault.** With Cm at 30 fF the loop oscillates. Before the stillness check, Newton
+  failed at slow and 10 uA and 1 mA and the transient end point was out of range there, while the
+  other seven points gave -26 to 4 deg. With the check, the three points at 5 mA do not hold still
+  either, and four more lie out of range, so only 10 uA at typ and fast give a figure (4.0 and
+  0.7 deg). signoff counts the row as not measured rather than failed, and the fault is listed as
+  open. Seeding, ``rshunt``, a larger ``gmin`` and KLU did not bring a DC solution at slow.
+- **The boost bench's rest** is now 100 us instead of 450 us. Its figures on the rising edge agreed
+  within 0.1 % over rests of 100 to 450 us before the CGP change, and the run takes 80 s instead of
+  215 s at typ, which keeps CI near 30 minutes with 30 mismatch samples.
+- **Crossing with best-case passives.** At ss, -40 C, 1.62 V with bcs resistors and capacitors (a
+  one-off copy of the slow step deck on the extracted core) the step is 117.3 / 126.3 mV, against
+  117.4 / 125.9 mV with the slow corner's own passives.
+
+The full ``signoff run signoff/mekvo.toml`` of this cut (extracted core) met every locked row except
+the model's, which has no figure, and passed 26 of its 45 rows. The README's results table gives its
+figures beside the injection boost's.
+
+What is left of the plan's boost:
+
 - the gain carried in k through steering cascodes rather than in the separate boost pair's tail,
-  which at slow is in triode at the peak (review row 67);
-- a hold, so that the boost does not release between the two dips of the 200 ns ramp at fast and
-  the boost loop and the boosted main loop reach 30 deg and 10 dB without losing the step;
-- an error-keyed tail for the start-up peak whose dead zone follows the tail current, so that it
-  adds no boost current at rest at 1 and 5 mA;
+  which at slow is in triode at the peak (review rows 67 and 77);
+- a hold with a release on VOUT's turn, so that the return does not fire the boost (review row 76)
+  and the boost loop and the boosted main loop reach 30 deg and 10 dB (review row 74);
+- matched pull-up and pull-down paths out of the boost pair, which now leave VOUT 27 to 35 mV high
+  while I_B is held (review row 75);
+- an error-keyed tail for the start-up peak whose dead zone follows the tail current;
 - then the model's refit to the new boost.
 
 ### Third pass, for the drawn wiring
