@@ -331,15 +331,16 @@ of one bench at a time on the extracted core unless a full ``signoff run`` is na
   extracted core, and ngspice's own transient fallback ran only 10 us and stopped at VOUT 1.170 V, so
   the range check gave no figure. A solution exists: the schematic's Newton point is 1.19842 V, and
   a transient from the same start reaches 1.19830 V within 100 us (1 ms and 2 ms give the same value
-  to 1 uV). Seeding BST, NBIAS, DRV and GATE with the schematic's values let Newton converge, but no
-  subset of them did, and a 1 GOhm shunt on the extracted string's floating body nets (1e15 Ohm from
+  to 1 uV). Seeding BST, NBIAS, DRV and GATE with the schematic's values let Newton converge, but none
+  of the four subsets tried (DRV and GATE, BST, BST and NBIAS, NBIAS) did, and a 1 GOhm shunt on the extracted string's floating body nets (1e15 Ohm from
   signoff), ``rshunt``, a larger ``gmin``, more iterations and KLU did not help. The loop and PSRR
   benches therefore take ngspice's transient fallback over 100 us. A review found that such an end
   point can be a snapshot of a ring (review row 79), so both benches now run the rest state on for
   20 us and give no figure unless VOUT holds within 0.2 mV. PM at slow and 10 uA is 71.9 deg.
 - **Three samples rang at 1 mA with three threshold units.** A fourth unit on BNF and BNR quieted them:
   every one of the 90 static samples regulates. It cost the fast step (145.7 / 134.8 mV to 149.3 /
-  145.3 mV, first attempt on the margin), because the onset needs n U_T ln(4/3) more swing at X.
+  145.3 mV, first attempt on the margin), which we put down to the n U_T ln(4/3) of extra swing X
+  must make before the steering passes four units.
 - **C_ff of four units** across the divider's upper half (second attempt) gave 128.5 / 135.0 mV at fast
   but rang at ff and -40 C (184.6 mV, rebound 142.0 mV, 100 us to settle). **Three units** (third
   attempt) gave 142.1 / 139.8 mV at fast, 144.1 / 109.8 mV at typ and 117.7 / 127.4 mV at slow, with PM at
@@ -349,10 +350,9 @@ of one bench at a time on the extracted core unless a full ``signoff run`` is na
   transient at typ and 1 mA showed a steady 0.38 mV ring at 0.54 MHz (the same with reltol 1e-6 and
   4 ns steps), and the boost block bench with VOUT held showed 71 mV peak to peak at X and 238 mV at
   G. The loop through X, MSN, the SP mirror, G and MCN closes through MNG and MPG into GP, whose string
-  is 680 kOhm with only 0.25 pF on it. With 0.75 pF
-  more on GP, or 0.5 pF on G, X rang by less than 0.1 uV; 0.2 pF on G left 4 mV. CGP is now 1 pF
-  (26 um), which holds GP and loads none of the detector's fast nodes. The rest ripple in the step bench at typ fell
-  from 0.83 mV to 5 uV, and the steps moved to 106.5 / 125.6 mV at typ, 117.4 / 125.9 mV at slow and
+  is 680 kOhm with only 0.25 pF on it. With 0.75 pF more on GP, or 0.5 pF on G, X rang by less
+  than 0.1 uV; 0.2 pF on G left 4 mV. CGP is now 1 pF (26 um), which holds GP and loads none of the
+  detector's fast nodes. The rest ripple in the step bench at typ fell from 0.83 mV to 5 uV, and the steps moved to 106.5 / 125.6 mV at typ, 117.4 / 125.9 mV at slow and
   122.3 / 139.1 mV at fast. The same ring had made the block bench's falling-edge figures depend on
   where in its cycle the edge arrived (peak 17 to 29 uA and charge 0.01 to 0.39 pC for rests of 100
   to 450 us at typ).
@@ -361,7 +361,8 @@ of one bench at a time on the extracted core unless a full ``signoff run`` is na
   other seven points gave -26 to 4 deg. With the check, the three points at 5 mA do not hold still
   either, and four more lie out of range, so only 10 uA at typ and fast give a figure (4.0 and
   0.7 deg). signoff counts the row as not measured rather than failed, and the fault is listed as
-  open. Seeding, ``rshunt``, a larger ``gmin`` and KLU did not bring a DC solution at slow.
+  open. Seeding BST, NBIAS, DRV and GATE did not bring a DC solution on the fault's decks at slow;
+  ``rshunt``, a larger ``gmin`` and KLU were tried on the unfaulted deck only.
 - **The boost bench's rest** is now 100 us instead of 450 us. Its figures on the rising edge agreed
   within 0.1 % over rests of 100 to 450 us before the CGP change, and the run takes 80 s instead of
   215 s at typ, which keeps CI near 30 minutes with 30 mismatch samples.
