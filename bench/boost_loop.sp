@@ -50,8 +50,8 @@ Vibias ibias 0 0.9
 set num_threads=1
 * when Newton's gmin and source stepping both fail (the extracted core at slow and 10 uA), the
 * operating point is taken from a 100 us transient from the same start, in which the loop at 10 uA
-* settles: there 100 us gives VOUT within 6 uV of 1 ms. A loop that oscillates ends it anywhere, and
-* the range check below then gives no figure.
+* settles: there 100 us gives VOUT within 6 uV of 1 ms. Unlike the loop and PSRR benches, this one
+* does not check that VOUT holds still there, so a small ring can pass the range check below.
 optran 1 1 1 1u 100u 0
 
 * FREE LOOP, FOR THE GATE LEVEL

@@ -8,8 +8,9 @@ Rref vref_src vref 10k
 
 * VOUT
 * At rest, then a dip and a bump shaped like the load step's edges: 80 ns out, 400 ns back. The
-* rising edge's figures agree within 0.1 % for rests of 100 to 450 us; the falling edge's move with the
-* rest's length, because that half fires near VOUT's turn (design notes, Boost)
+* 100 us rest was chosen while CGP was 0.25 pF: the rising edge's figures then agreed within 0.1 %
+* for rests of 100 to 450 us, and the falling edge's moved with the rest's length, because the
+* detector rang at rest (design notes, Boost)
 Vshape vsrc 0 PWL(0 1.2 100u 1.2 100.04u 1.17 100.08u 1.1 100.2u 1.115 100.48u 1.2
 + 200u 1.2 200.04u 1.23 200.08u 1.3 200.2u 1.285 200.48u 1.2)
 Rsrc vsrc vout 10
