@@ -13,7 +13,7 @@ schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so
 cut (rows 65 to 73). The third drawn cut, with four threshold units, three C_ff units and the loop
 and PSRR benches' transient operating point, is in the cells and was reviewed from the specification,
 the plan and its change alone (rows 74 to 82). Row 83 was found afterwards by the benches' new
-stillness check. Each fault below held for the plan or design as it
+stillness check, and row 84 by crossing runs of the step bench. Each fault below held for the plan or design as it
 then stood; the fix is what the design does now, and a fix that is not made yet says so.
 
 .. list-table::
@@ -683,3 +683,8 @@ then stood; the fix is what the design does now, and a fix that is not made yet 
        bench; 0.2 pF on G left 4 mV at X.
      - Stillness check of ``loop`` and ``psrr`` at the three corners; rest ripple in ``step``
        (5 uV at typ)
+   * - 84
+     - Overshoot at 105 C: 157.8 mV (tt, 1.62 V), 151.9 mV (tt, 1.8 V), 154.8 mV (ss, 1.98 V).
+     - minor
+     - Not fixed: three attempts met it but raised the rising release drive over 10 %.
+     - Three hot ``step_down`` rows

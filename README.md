@@ -108,6 +108,8 @@ The project's own rows, from the same run:
 | Undershoot at ff and -40 C | at most 150 mV | fast only | 115.2 mV |
 | Undershoot / overshoot at ss and 105 C | at most 150 mV | slow only | 149.4 / **168.9 mV, unmet** |
 | Overshoot at ff, 105 C and 1.62 V | at most 150 mV | fast only | 149.5 mV |
+| Overshoot at tt and 105 C, 1.62 / 1.80 V | at most 150 mV | **157.8 / 151.9 mV, unmet** | typical only |
+| Overshoot at ss, 105 C and 1.98 V | at most 150 mV | slow only | **154.8 mV, unmet** |
 | Static error at ff and -40 C, every sample regulating | within 25 mV | fast only | -9.6 to 7.1 mV, every sample regulates |
 
 Against the injection boost it replaced (revision 3c7fc41, same run kind), the worse locked step

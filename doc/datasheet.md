@@ -86,6 +86,7 @@ the injection boost.
 | Undershoot at ff and -40 C | | | | 115.2 | at most 150 mV | met |
 | Undershoot / overshoot at ss and 105 C | 1.62 V | | | 149.4 / 168.9 | at most 150 mV | overshoot missed |
 | Overshoot at ff, 105 C and 1.62 V | | | | 149.5 | at most 150 mV | met |
+| Overshoot at 105 C | tt at 1.62 and 1.80 V, ss at 1.98 V | 151.9 (tt, 1.80 V) | | 157.8 (tt, 1.62 V) | at most 150 mV | missed |
 | VOUT error at ff and -40 C | 10 uA, 1 mA, 5 mA | -4.57 | | -2.40 | within 25 mV | met |
 | Static error at ff and -40 C | 1 mA, 30 samples | -9.57 | | 7.10 | within 25 mV, every sample | met |
 | Train of twenty edges at 1 us, peak deviation | | 124.8 | 152.0 | 153.4 (slow) | at most 150 mV | missed |

@@ -630,6 +630,56 @@ the kit's corner models, nominal devices).
   configuration, because its passives' corner belongs to the corner itself, so it is listed in
   ``signoff/pending``.
 
+### Overshoot when hot, on the steered boost
+
+The overshoot on the 5 to 0.1 mA edge misses 150 mV at 105 C with typical transistors and with slow
+transistors at 1.98 V, as well as at ss, 1.62 V, 105 C, where it was already listed. These crossings
+are now rows (``step_down_typ_hot_low``, ``step_down_typ_hot``, ``step_down_slow_hot_high``). Figures
+below are from ``signoff sim signoff/mekvo.toml step`` (or ``boost``, ``train``) with ``--at``, one bench
+at a time on the extracted core with nominal devices. The attempts edit the extracted netlist by hand
+(the device added, removed or widened, its wiring left as drawn), so none of them is drawn.
+
+Cause, from the landed core at tt, 1.62 V, 105 C against tt, 1.80 V, 27 C:
+
+- X follows VOUT almost one for one until the rising half conducts (X +76 mV at 27 C and +77 mV at
+  105 C, 80 ns into the edge). MCP is in weak inversion, so the rising half passes its threshold of
+  four bias units once X has risen by about n U_T ln of the threshold over the detector's idle. Both
+  currents come from the same bias, so the ratio holds over temperature, but U_T is 26 % larger at
+  105 C. At 80 ns BNR has risen 153 mV hot against 265 mV at 27 C. BST falls 50 mV below its rest
+  101 ns into the edge against 87 ns, and QP, which pulls DRV up, follows BST by 13 ns at both
+  temperatures.
+- The gate has further to go, 0.55 to 1.10 V hot against 0.71 to 1.18 V at 27 C, and the surplus
+  pass current charges the decap until it arrives. VOUT peaks 133 ns into the edge against 112 ns.
+
+Attempts, each making the rising half conduct sooner:
+
+| Rising half | tt, 105 C, 1.62 / 1.80 V | ss, 105 C, 1.98 / 1.62 V | Drive 80 ns after the turn, rising, typ | Train typ / slow / fast |
+|---|---|---|---|---|
+| landed: four units, gain 1 into RP, MB1 1u | 157.8 / 151.9 mV | 154.8 / 168.9 mV | 36.1 uA | 152.0 / 153.4 / 124.8 mV |
+| 1: three threshold units on BNR | 148.1 / 142.9 mV | 146.8 / 160.7 mV | 42.4 uA (+17 %) | 155.8 / 157.3 / 124.3 mV |
+| 2: gain 1.5 from DN into RP (MNM 6u) | 144.5 / 139.3 mV | 142.2 / 155.6 mV | 47.4 uA (+31 %) | 160.6 / 160.2 / 124.6 mV |
+| 3: detector idle 1.5 times (MB1 1.5u) | 147.7 / 140.8 mV | 143.5 / 161.3 mV | 44.6 uA (+24 %) | 130.6 / 148.4 / 130.7 mV |
+
+- Each of the three clears the three new rows and brings the listed ss, 1.62 V case down by 7.6 to
+  13.3 mV, and none was kept. Each raises the rising edge's drive 80 ns after VOUT turns, a listed miss
+  (``boost_release_rise``, 36.1 uA against 4.3 uA), by more than a tenth. With no hold and no release
+  on VOUT's turn, what the rising half passes above its threshold after the turn follows the
+  detector's slow decay, so whatever starts it sooner also leaves more of it on. Attempts 1 and 2 also
+  worsen the train, and attempt 2 raises the rebound after the falling edge at typ from 0.4 to
+  38.1 mV. Attempt 3 would meet the train at the three corners, but moves the undershoot at typ from
+  106.5 to 112.2 mV.
+- A smaller step of the same kind falls short: gain 1.25 into RP gives 150.3 mV at tt, 1.62 V,
+  105 C with 41.8 uA (+16 %) of drive. Gain 6 in MRPC gave 142.5 mV there but a 65.7 mV rebound at
+  typ, over its 50 mV row. A keep-alive follower twice as wide (MKAR 2u), which starts BNR nearer its
+  diode's conduction, changed the overshoot by about 1 mV.
+- The three rows stay listed in ``signoff/pending`` with the landed figures. The hold with a release
+  on VOUT's turn, which the plan's boost still lacks, is what separates the onset from the drive left
+  after the turn.
+- The same runs show the rebound after the falling edge over 50 mV at these crossings (61.3 mV at
+  tt, 1.62 V, 105 C, 80.1 and 89.0 mV at ss, 105 C, 1.98 and 1.62 V) and the rebound after the rising
+  edge at 53.1 mV at ff, -40 C. The rebound rows are judged at the three corners only, so these are
+  listed in ``signoff/pending``.
+
 ## Layout
 
 - **The regulator's rows are judged on the extracted core.** ``signoff/mekvo.toml`` gives
