@@ -3,8 +3,9 @@
 Mekvo regulates 1.200 V from a 1.62 to 1.98 V supply for loads of 10 uA to 5 mA, on the load's own
 500 pF cap_cmim decap and with no external capacitor. It draws 7.7 uA at light load. A coupling
 capacitor from VOUT into a class-AB peak detector boosts the gate driver on load edges, so a 0.1 to
-5 mA step in 200 ns moves VOUT by at most 150 mV. It is built from sg13_hv devices only, and the
-reference is 0.600 V from a 10 kOhm source.
+5 mA step in 200 ns moves VOUT by at most 150 mV at the typical, slow and fast corners, and the table
+below lists where it misses. It is built from sg13_hv devices only, and the reference is 0.600 V from
+a 10 kOhm source.
 
 ## Block diagram
 
