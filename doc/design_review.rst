@@ -13,8 +13,9 @@ schematic cut of that steered boost was reviewed in turn (rows 55 to 64), and so
 cut (rows 65 to 73). The third drawn cut, with four threshold units, three C_ff units and the loop
 and PSRR benches' transient operating point, is in the cells and was reviewed from the specification,
 the plan and its change alone (rows 74 to 82). Row 83 was found afterwards by the benches' new
-stillness check, and row 84 by crossing runs of the step bench. Each fault below held for the plan or design as it
-then stood; the fix is what the design does now, and a fix that is not made yet says so.
+stillness check, and row 84 by crossing runs of the step bench. Each fault below held for the plan
+or design as it then stood; the fix is what the design does now, and a fix that is not made yet
+says so.
 
 .. list-table::
    :header-rows: 1
